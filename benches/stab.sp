@@ -7,7 +7,7 @@ xbias vdd 0 en vref ib1 iu ok vix vix bias_ref
 xdac vdd 0 d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b folda foldb iu cal calb trim_dac
 xs1 vdd 0 fby vref cal calb clamp clampb v1 vpm folda foldb ib1 ea_stage1
 xs2 vdd 0 v1 vpm vg cal ea_stage2
-xcc v1c vout vpm cal calb miller_cap
+xcc vdd 0 v1c vout vpm cal calb miller_cap
 xpf vdd 0 vg vout fbx calb pass_fb
 xlat vdd 0 v1 vpm strobe cmpa cmpab sa_latch
 

@@ -8,7 +8,7 @@ xdac vdd vss d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b folda foldb iu cal calb trim_dac
 * error amplifier
 xs1 vdd vss fb vref cal calb clamp clampb v1 vpm folda foldb ib1 ea_stage1
 xs2 vdd vss v1 vpm vg cal ea_stage2
-xcc v1 vout vpm cal calb miller_cap
+xcc vdd vss v1 vout vpm cal calb miller_cap
 
 * pass device and divider
 xpf vdd vss vg vout fb calb pass_fb
