@@ -17,9 +17,15 @@ XMF1 vg vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 XMF2 vg vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; second copy
 
 * damping of the inner Miller loop
-XRD vg nr vss sky130_fd_pr__res_high_po w=0.69 l=100 ; about 47 kOhm
+* Rdmp, eight segments in series, about 47 kOhm
+XRD0 vg nr1 vss sky130_fd_pr__res_high_po_0p69 l=11 ; 0.69 um wide, 15.3 um tall with its heads, fits beside the device row
+XRD1 nr1 nr2 vss sky130_fd_pr__res_high_po_0p69 l=11 ; same
+XRD2 nr2 nr3 vss sky130_fd_pr__res_high_po_0p69 l=11 ; same
+XRD3 nr3 nr4 vss sky130_fd_pr__res_high_po_0p69 l=11 ; same
+XRD4 nr4 nr5 vss sky130_fd_pr__res_high_po_0p69 l=11 ; same
+XRD5 nr5 nr6 vss sky130_fd_pr__res_high_po_0p69 l=11 ; same
+XRD6 nr6 nr7 vss sky130_fd_pr__res_high_po_0p69 l=11 ; same
+XRD7 nr7 nr vss sky130_fd_pr__res_high_po_0p69 l=11 ; same
 XCD vdd nr sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; about 6 pF to VDD
 
-Cw_vg vg vss 5f
-Cw_nd nd vss 3f
 .ends

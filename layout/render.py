@@ -1,0 +1,54 @@
+# Layout picture
+# Usage: $PYTHON_EXE layout/render.py build/layout doc/layout.png [cell ...]
+# Places the drawn cells side by side in one view and writes a PNG with the kit's layer colours.
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+CELLS = ["ea_stage1", "trim_dac", "ea_stage2", "miller_cap"]
+GAP = 10.0
+WIDTH = 1600
+
+
+def main():
+    source, target = sys.argv[1], sys.argv[2]
+    cells = sys.argv[3:] or CELLS
+
+    # one top cell with each drawn cell placed in a row
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core_cells")
+    x = 0.0
+    for name in cells:
+        path = os.path.join(source, f"{name}.gds")
+        if not os.path.exists(path):
+            raise SystemExit(f"render: there is no {path}")
+        part = db.Layout()
+        part.read(path)
+        cell = layout.create_cell(name)
+        cell.copy_tree(part.cell(name))
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP
+
+    # view with the kit's layer properties
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.show_layout(layout, False)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech",
+                                       "sky130A.lyp"))
+    view.active_cellview().cell = top
+    view.max_hier()
+    view.zoom_fit()
+    box = top.dbbox()
+    height = int(WIDTH * box.height() / box.width()) + 40
+    view.save_image(target, WIDTH, height)
+    print(f"render: {target}, {WIDTH} x {height}")
+
+
+if __name__ == "__main__":
+    main()
