@@ -77,15 +77,4 @@ XMhalf half ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=12 ad=0.44 as=0.44
 XMhc foldb cal half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; in cal, to the mirror side
 XMhd vss calb half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; after cal, dumped
 
-* wire estimates
-Cw_ibias ibias vss 10f
-Cw_unit0 unit0 vss 2f
-Cw_unit1 unit1 vss 3f
-Cw_unit2 unit2 vss 4f
-Cw_unit3 unit3 vss 5f
-Cw_unit4 unit4 vss 6f
-Cw_half half vss 2f
-Cw_folda folda vss 5f
-Cw_foldb foldb vss 5f
-
 .ends trim_dac

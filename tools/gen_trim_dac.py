@@ -35,11 +35,9 @@ def netlist():
         f"XMhc foldb cal half vss {SWITCH} ; in cal, to the mirror side",
         f"XMhd vss calb half vss {SWITCH} ; after cal, dumped",
         "",
-        "* wire estimates",
-        "Cw_ibias ibias vss 10f",
+        ".ends trim_dac",
+        "",
     ]
-    lines += [f"Cw_unit{bit} unit{bit} vss {bit + 2}f" for bit in range(5)]
-    lines += ["Cw_half half vss 2f", "Cw_folda folda vss 5f", "Cw_foldb foldb vss 5f", "", ".ends trim_dac", ""]
     return "\n".join(lines)
 
 
