@@ -45,9 +45,4 @@ XMRN ref cal fbg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XMQN v1 clamp vpm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, V1 is small
 XMQP v1 clampb vpm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; PMOS conducts near 1.2 V
 
-* wire estimates
-Cw_v1 v1 vss 5f
-Cw_vpm vpm vss 5f
-Cw_fbg fbg vss 4f
-Cw_tail tail vss 4f
 .ends
