@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from core import Drawing, mos, tap  # noqa: E402
 
 GAP = 0.4
+DUMMY_GAP = 0.27
 
 
 def rise(d, x, y1, y2):
@@ -177,6 +178,7 @@ def draw_ea_stage1(layout):
     for index in range(4):
         pair.append(mos(d, x0 + index * (group - 0.29), ib, 5.0, 1.0, 4, "pfet_lvt", gate="bottom"))
     tail_y, ifoldb_y, ifolda_y = -13.2, -12.7, -12.2
+    # columns: tail, then the drains of A1, B1, B2, A2 two by two
     columns = sorted({round(x, 3) for p in pair for x in p["columns"]})
     for index, x in enumerate(columns):
         if index % 2 == 0:
@@ -206,8 +208,8 @@ def draw_ea_stage1(layout):
 
     # dummies, all on vdd
     bt = -21.0
-    dummies = [mos(d, x0 - GAP - 1.58, ib, 5.0, 1.0, 1, "pfet_lvt", gate="bottom"),
-               mos(d, -x0 + GAP, ib, 5.0, 1.0, 1, "pfet_lvt", gate="bottom")]
+    dummies = [mos(d, x0 - DUMMY_GAP - 1.58, ib, 5.0, 1.0, 1, "pfet_lvt", gate="bottom"),
+               mos(d, -x0 + DUMMY_GAP, ib, 5.0, 1.0, 1, "pfet_lvt", gate="bottom")]
     for m in dummies:
         for x in m["columns"]:
             rise(d, x, it - 1.0, bt + 0.2)
@@ -231,7 +233,7 @@ def draw_ea_stage1(layout):
     # vbp from its NMOS leg
     nx = mnp["columns"][1]
     vbp_y = ib + 1.6
-    drop(d, nx, sb + 0.5, sb + 0.5, "met3")
+    d.via(nx, sb + 0.5, "met1", "met3")
     d.wire("met3", [(nx, sb + 0.5), (nx, vbp_y), (vx, vbp_y)], 0.3)
     drop(d, vx, ib + 0.5, vbp_y, "met3")
 
