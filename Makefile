@@ -1,11 +1,13 @@
 # Inulo regulator macro
 
 PYTHON ?= python3
+# a Python with the klayout module
+PYTHON_EXE ?= python3
 CONFIG := signoff/inulo.toml
 CORNER ?= tt
 BENCH ?= main
 
-.PHONY: all rtl logic logic-report cells model test main bench signoff check clean
+.PHONY: all rtl logic logic-report cells layout picture model test main bench signoff check clean
 
 all: rtl
 
@@ -36,6 +38,14 @@ build/cells/trim_dac.spice: tools/gen_trim_dac.py
 	mkdir -p build/cells
 	$(PYTHON) tools/gen_trim_dac.py $@
 
+# drawn core: ea_stage1, trim_dac, ea_stage2 and miller_cap in build/layout
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout
+
+# the README's picture of the four cells
+picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout doc/layout.png
+
 # small-signal model at the typical corner
 model:
 	$(PYTHON) -m model.loop --params model/params_tt.json
@@ -50,7 +60,8 @@ main: rtl
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: rtl build/cells/trim_dac.spice
+signoff: rtl build/cells/trim_dac.spice layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # everything CI runs

@@ -16,25 +16,57 @@ XMNC vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42
 XMT1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3x the reference per half
 XMT2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; second half of the tail
 
-* input pair, two fingers a side for a common-centroid layout
-XMIA1 foldb fbg tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion, gm1 about 70 uS at 3 uA
-XMIA2 foldb fbg tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same
-XMIB1 folda ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same
-XMIB2 folda ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same
+* input pair, ABBA with dummies, each half in four 5 um fingers
+XMIA1a foldb fbg tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; weak inversion, gm1 about 70 uS at 3 uA; 4 x 5 um fingers, ABBA with the other side
+XMIA1b foldb fbg tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIA1c foldb fbg tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIA1d foldb fbg tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIA2a foldb fbg tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIA2b foldb fbg tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIA2c foldb fbg tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIA2d foldb fbg tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIB1a folda ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIB1b folda ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIB1c folda ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIB1d folda ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIB2a folda ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIB2b folda ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIB2c folda ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
+XMIB2d folda ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
 
 * folding sinks, 5.5 uA each
-XMSA folda bias vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.6 as=1.6 pd=11.58 ps=11.58 ; 5.5x ib1, long for matching
-XMSB foldb bias vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.6 as=1.6 pd=11.58 ps=11.58 ; same
+XMSAa folda bias vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; 5.5x ib1 in two fingers, interdigitated with Msb, long for matching
+XMSAb folda bias vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; same
+XMSBa foldb bias vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; same
+XMSBb foldb bias vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; same
 
 * NMOS cascodes
-XMCA v1 vcn folda vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 2 uA, gain
-XMCB vpm vcn foldb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same
+XMCAa v1 vcn folda vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2 uA, gain; four 1 um fingers under the PMOS cascodes
+XMCAb v1 vcn folda vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMCAc v1 vcn folda vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMCAd v1 vcn folda vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMCBa vpm vcn foldb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMCBb vpm vcn foldb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMCBc vpm vcn foldb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMCBd vpm vcn foldb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
 
 * PMOS cascode mirror, low-voltage type
-XMLB ntb vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode side, matched to Mpf and Mp7
-XMLA nta vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; output side
-XMKB vpm vcp ntb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
-XMKA v1 vcp nta vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
+XMLBa ntb vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode side; finger as drawn; the mirror family (Mlb, Mla, Mpf, Mp7) shares w=1 fingers, so its ratios hold by count
+XMLBb ntb vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMLBc ntb vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMLBd ntb vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMLAa nta vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; output side, interdigitated with Mlb
+XMLAb nta vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMLAc nta vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMLAd nta vpm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMKBa vpm vcp ntb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, w=1 fingers interdigitated with Mka
+XMKBb vpm vcp ntb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMKBc vpm vcp ntb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMKBd vpm vcp ntb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMKAa v1 vcp nta vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode
+XMKAb v1 vcp nta vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMKAc v1 vcp nta vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMKAd v1 vcp nta vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
 
 * FB gate to divider, or to VREF in cal
 XMFN fb calb fbg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.6 V node, NMOS alone conducts

@@ -8,8 +8,10 @@ XC3 vout ni sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF
 XC4 vout ni sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF
 
 * series gate, open in cal
-XMSN ni calb v1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt: 3.5 kOhm with the PMOS at ss, -20 C, V1 0.76 V
-XMSP ni cal v1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, shortest lvt length
+XMSNa ni calb v1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt: 3.5 kOhm with the PMOS at ss, -20 C, V1 0.76 V; two 1 um fingers
+XMSNb ni calb v1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMSPa ni cal v1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, shortest lvt length; two 2 um fingers
+XMSPb ni cal v1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same
 
 * inner plate held at VT in cal
 XMHN ni cal vt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; slow is fine, 48 us in cal
