@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 CELLS = ["ea_stage1", "trim_dac", "ea_stage2", "miller_cap"]
 GAP = 10.0
-WIDTH = 1600
+WIDTH = 1200
 
 
 def main():
