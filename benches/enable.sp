@@ -22,6 +22,11 @@ ren ens en 1k
 vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clks clk 1k
 
+* disabled state at the operating point
+* The controller's outputs only take their reset levels after the first time step, so without these the
+* operating point has the pass on and VOUT at the supply.
+.ic v(vout)=0 v(xdut.xcore.vg)={vdd}
+
 .control
 save v(vout) v(en) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
 tran 20n 300u 0 20n

@@ -27,6 +27,11 @@ ren ens en 1k
 vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clks clk 1k
 
+* disabled state at the operating point
+* The controller's outputs only take their reset levels after the first time step, so without these the
+* operating point has the pass on and VOUT at the supply.
+.ic v(vout)=0 v(xcore.vg)={vdd}
+
 .control
 save v(vout) v(en) i(vdd) i(vsense) v(cal) v(rdy) v(d0) v(d1) v(d2) v(d3) v(d4)
 tran 20n 175u 0 20n

@@ -1,7 +1,8 @@
-* Inulo with EN tied to a slowly rising supply
+* Inulo with EN tied to a rising supply
 * Tighten reltol so the latch's last decisions do not depend on solver noise.
 .options reltol=1e-4
 .param iload=50u
+.param tramp=100u
 .include $ROOT/cells/inulo_core.spice
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice
@@ -11,8 +12,9 @@ xdut vdd 0 vout vref en clk rdy inulo
 bload vout 0 i = {iload}*tanh(max(v(vout), 0)/0.02)
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=387 l=387
 
-* supply from 0 V in 100 us, EN tied to it, clock buffered on the same supply
-vdd vdd 0 pwl(0 0 100u {vdd})
+* supply from 0 V in tramp, EN tied to it, clock buffered on the same supply
+* The supply is 0 V at the operating point, so the run starts from the unpowered state.
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ren vdd en 1k
 vrefs vrefs 0 0.6
 rref vrefs vref 10k
@@ -22,14 +24,32 @@ xclkin vdd 0 clks clkn io_inv
 xclkout vdd 0 clkn clko io_inv
 rclk clko clk 1k
 
+* second supply detector on a sensed branch of the same supply, for its current
+vmon vdd vddmon 0
+xmon vddmon 0 vref vddmon okmon supply_ok
+
 .control
-save v(vout) v(vdd) v(xdut.cal) v(rdy)
+save v(vout) v(vdd) v(xdut.cal) v(rdy) v(xdut.xcore.xsupply.good) v(xdut.ok) i(vmon)
 tran 20n 260u 0 20n
 meas tran t_cal when v(xdut.cal)=0.9 fall=1
+meas tran t_good when v(xdut.xcore.xsupply.good)=0.75 rise=1
+meas tran vdd_good find v(vdd) at=t_good
+meas tran t_ok when v(xdut.ok)=0.75 rise=1
+meas tran vdd_ok find v(vdd) at=t_ok
+meas tran vout_cal_max max v(vout) from=0 to=t_cal
 meas tran vout_end avg v(vout) from=245u to=260u
+meas tran imon avg i(vmon) from=245u to=260u
 let ramp_t_cal_us = t_cal*1e6
 let ramp_vout_err_mv = (vout_end - 1.2)*1000
+let supply_ok_release_v = vdd_good
+let reset_release_v = vdd_ok
+let ramp_vout_cal_max_v = vout_cal_max
+let supply_ok_ua = imon*1e6
 echo "ramp_t_cal_us = $&ramp_t_cal_us"
 echo "ramp_vout_err_mv = $&ramp_vout_err_mv"
+echo "supply_ok_release_v = $&supply_ok_release_v"
+echo "reset_release_v = $&reset_release_v"
+echo "ramp_vout_cal_max_v = $&ramp_vout_cal_max_v"
+echo "supply_ok_ua = $&supply_ok_ua"
 .endc
 .end

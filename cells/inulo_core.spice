@@ -2,8 +2,11 @@
 .subckt inulo_core vdd vss vout vref en cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b cmpa ok
 
 * bias and trim
-xbias vdd vss en vref ib1 iu ok vix vix bias_ref
+xbias vdd vss en vref ib1 iu bias_ok vix vix bias_ref
 xdac vdd vss d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b folda foldb iu cal calb trim_dac
+
+* reset release, bias started and supply high
+xsupply vdd vss vref bias_ok ok supply_ok
 
 * error amplifier
 xs1 vdd vss fb vref cal calb clamp clampb v1 vpm folda foldb ib1 ea_stage1
