@@ -83,7 +83,62 @@ start-up devices of `bias_ref` use W = 0.6 um.
 
 ## Calibration during a slow supply ramp
 
-With EN tied to a supply that rises in 100 us, the bias reference reports `ok` before the supply is complete, so the
-search runs on a supply still rising and `cal` fell at 99.5 us. The output then settles 5.8 mV high at tt
-(`signoff sim signoff/inulo.toml ramp --corner tt`), inside the specification's 10 mV but well above the 1 mV
-that a search at full supply leaves. A supply-level condition on `ok` would remove it; it is not built.
+With EN tied to a supply that rises in 100 us, the bias reference reported `ok` before the supply was complete, so
+the search ran on a supply still rising and `cal` fell at 99.5 us. The output then settled 5.8 mV high at tt
+(`signoff sim signoff/inulo.toml ramp --corner tt`, schematic), against about 1.1 mV after a normal enable. The
+controller's reset now also waits for `supply_ok`: a 10 MOhm res_high_po divider whose tap at 0.4 x VDD is compared
+with VREF, with a pfet that shorts the top unit once the supply is good (hysteresis of 1/19) and an AND with the bias
+reference's `ok`. It releases at 1.50 to 1.53 V on a 100 us ramp and at 1.60 to 1.65 V on a 10 us ramp, and draws
+0.17 to 0.32 uA. The error after the ramp is now -1.14 mV at tt and within +-1.16 mV at every corner, both ramps
+and both temperatures (`signoff sim signoff/inulo.toml ramp --corner CORNER --at tramp=10u,100u`, drawn cells
+extracted).
+
+## Floating switch bodies in the Miller capacitor
+
+`miller_cap` had no rail ports, so the bodies of its series gate were local nets that floated near V1. The series
+gate read 2 to 3.4 kOhm that way; with the bodies on the rails, standard-threshold devices would have read 20.9
+kOhm at ss, -20 C, 1.62 V with V1 at 0.76 V, and moved the main loop's unity gain at ss_cold, 200 uA from about
+460 to 1220 kHz. A layout with tied wells could not have matched that schematic either. The cell now has `vdd` and
+`vss` ports, the bodies are on the rails, and the series gate is lvt: two 1/0.15 um NMOS and two 2/0.35 um PMOS
+fingers. On the extracted cell at ss_cold it reads 3.9 kOhm with V1 at 0.75 V, with a peak of 6.3 kOhm at V1 0.81
+to 0.87 V, and at most 3.7 kOhm at 105 C (a DC sweep of V1 on the cell alone).
+
+## Whole-macro decks started from an enabled operating point
+
+The decks `main`, `enable` and `ramp` solved their operating point before the controller's reset reached the
+core, so VOUT started at 1.2 V with EN low and discharged through the load. At ss_cold the row `held_off_in_cal`
+(52 mV) measured that discharge, not the product. These decks now start from the product's disabled state, with
+VOUT at 0 V and the pass gate at VDD (`.ic`), so the waveforms and the row describe the product.
+
+## Schematic widths against drawn fingers
+
+The first extracted stability run at ff_hot, 50 uA, 105 C gave 57.7 deg against 63.4 deg on the schematic. The
+schematic had the stage-2 mirror as one 4 um device; the layout draws four 1 um fingers, and the kit's models
+are binned by width, so the drawn mirror is a different device. That cost 8.7 deg, the folding sinks another
+-2.4 deg, and the extracted wire capacitance only about 0.6 deg. The schematics now list each device as the fingers
+that are drawn, so schematic and extracted figures agree within a degree or two.
+
+## Stretch phase margin at ff_hot
+
+The 65 deg stretch row was missed by 0.35 deg at ff_hot, 50 uA, 105 C. On the schematic at ff_hot, a longer Rdmp
+gave 68.6 deg (l = 13 um), 72.1 deg (14 um) and 78.2 deg (16 um); 9.6 pF of Cc gave 67.3 deg and a 5 uA tail 66.5
+deg, both at a cost in area or current. Rdmp is now 8 res_high_po_0p69 segments of 13 um (about 54 kOhm), which
+costs neither. Extracted, the worst margin is 69.2 deg at ff_hot, 78.5 deg at tt and 87.3 deg at ss_cold (50 uA,
+105 C; `signoff sim signoff/inulo.toml stab --corner CORNER`).
+
+## Magic's p-diffusion to n-tap distance
+
+The first ea_stage1 layout had its n-well taps at the sides only, and Magic reported 108 errors: its SKY130 deck
+asks for an n-tap within 15 um of every p-diffusion, a rule that the KLayout deck does not check. Each PMOS row now
+has a tap strip along it.
+
+## Metal-1 columns below the minimum area
+
+Short 0.42 um metal-1 columns over single contacts fell below the minimum metal-1 area in both decks. The
+contact columns are now drawn at least as long as that area asks.
+
+## pip's klayout package replaced the flow's
+
+Installing the klayout module with pip into the flow's Python replaced the version that the kit's scripts were
+installed with. The layout scripts run in `$PYTHON_EXE` as it is, and `.ci/run` installs the pinned module from PyPI
+only when `$PYTHON_EXE` is not set or has no klayout module, and then into `python3`, not into the flow's Python.
