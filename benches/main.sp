@@ -6,7 +6,7 @@
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/benches/include/code_select.spice
 
-* the macro's two halves, with the code lines brought out so that the run can end at code 16
+* the macro's two halves, with the code lines brought out so that the run can end at code 15, the untrimmed one
 xcore vdd 0 vout vref en cal calb clamp clampb strobe c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b cmpa ok inulo_core
 xlogic vdd 0 en clk ok cmpa cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b rdy inulo_logic
 xselect vdd 0 sel d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b code_select
@@ -54,7 +54,7 @@ meas tran b2 find v(d2) at=135u
 meas tran b3 find v(d3) at=135u
 meas tran b4 find v(d4) at=135u
 
-* same sample held at code 16
+* same sample held at code 15, where the running DAC adds nothing
 meas tran vout_held avg v(vout) from=165u to=175u
 
 let t_reg_us = (t_settle - t_en)*1e6

@@ -29,7 +29,7 @@ vrefs vrefs 0 0.6
 rref vrefs vref 10k
 cref vref 0 1p
 
-* regulating, code 16
+* regulating, code 15
 .include $ROOT/benches/include/regulating.spice
 xlogic vdd 0 en cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b regulating
 
@@ -51,6 +51,12 @@ alterparam vinjc=1
 reset
 ac dec 40 10 100meg
 let tvc = -v(v1c)/v(v1)
+* series resistance of Cc's branch, its switch in place, at 10 MHz
+let zcc = (v(v1c) - v(vout))/(-i(vprobec))
+let zr = real(zcc)
+meas ac ccsw_r find zr at=10e6
+let ccsw_kohm = ccsw_r/1000
+echo "ccsw_kohm = $&ccsw_kohm"
 alterparam vinjc=0
 alterparam iinjc=1
 reset

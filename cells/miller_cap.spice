@@ -8,8 +8,10 @@ XC3 vout ni sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF
 XC4 vout ni sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF
 
 * series gate, open in cal
-XMSNa ni calb v1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt: 3.5 kOhm with the PMOS at ss, -20 C, V1 0.76 V; two 1 um fingers
+XMSNa ni calb v1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt, four 1 um fingers: 5.9 kOhm with two at ss, -20 C in the loop, under 5 with four
 XMSNb ni calb v1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMSNc ni calb v1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMSNd ni calb v1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
 XMSPa ni cal v1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, shortest lvt length; two 2 um fingers
 XMSPb ni cal v1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same
 

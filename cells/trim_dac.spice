@@ -70,11 +70,12 @@ XMu4_15 unit4 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=12 ad=0.44 as=0.
 XMsa4 folda d4 unit4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; NMOS, the folding nodes sit near 0.3 V
 XMsb4 foldb d4b unit4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum area, little charge at a code change
 
-* half LSB against the bits, in cal only
-* The search ends one LSB wide on the low side of zero, so one unit on the mirror side during the
-* comparisons, removed afterwards, centres the residual to +-1/2 LSB.
+* half LSB with the bits, after cal only
+* The 31 units balance between codes 15 and 16, so a part with no offset would sit on a tie, half an LSB
+* out. One unit on folda after cal, dumped during the comparisons, balances the running DAC on code 15,
+* and the search, which ends one LSB wide on one side of zero, leaves a residual of +-1/2 LSB.
 XMhalf half ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=12 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; unit
-XMhc foldb cal half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; in cal, to the mirror side
-XMhd vss calb half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; after cal, dumped
+XMhc folda calb half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; after cal, to the bits' side
+XMhd vss cal half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; in cal, dumped
 
 .ends trim_dac

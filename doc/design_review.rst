@@ -41,8 +41,8 @@ names the bench, row or test that now covers it. Rows are rows of ``signoff/inul
    * - R4
      - A search around a zero between codes always stops on one side, and V1 starts each bit from a rail.
      - costs 1 to 1.5 mV
-     - One unit (half an LSB) on the mirror side during the comparisons only, removed after ``cal``; V1 is
-       clamped to VT while each bit is set and released one cycle before the strobe.
+     - One unit (half an LSB) that joins the bits' folding node after ``cal`` and is dumped during the
+       comparisons; V1 is clamped to VT while each bit is set and released one cycle before the strobe.
      - ``main`` bench prints the code and the trimmed error at every corner and in 20 mismatch samples; rows
        ``vout_error`` and ``vout_error_mismatch``.
    * - R5
@@ -114,7 +114,9 @@ Two changes to the plan were reviewed in the same way, by the cases below.
      - ``main`` bench at every corner and in 20 mismatch samples (rows ``vout_error`` and
        ``vout_error_mismatch``); ``vout_peak_v`` for the hand-over.
    * - The half-LSB unit is switched by ``cal`` instead of being fixed.
-     - A fixed unit is part of the offset that the search cancels, so the residual stays one-sided. Present only
-       during the comparisons, on the mirror side, it shifts the code found by half an LSB and centres the
-       residual in operation.
+     - A fixed unit is part of the offset that the search cancels, so the residual stays one-sided. Dumped during
+       the comparisons and on the bits' folding node afterwards, it shifts the running DAC by half an LSB against
+       the comparisons, which centres the residual. It also moves the running DAC's balance from between codes 15
+       and 16 onto code 15, so a part with no offset ends with no residual, and its comparisons sit half a code
+       from a tie (second round, S1).
      - ``main`` bench, trimmed error at every corner and in 20 samples.

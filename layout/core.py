@@ -533,9 +533,9 @@ TRACKS = {
 # met3 lines joining a bit's tracks
 LINES = {"3": 10.2, "1": 11.0, "2": 11.8, "4": 12.6}
 
-# switch pairs, left to right: unit kind, array column of the track they hang from, left gate, right gate
-SWITCHES = [("1", 3, "d1", "d1b"), ("4", 3, "d4", "d4b"), ("2", 3, "d2", "d2b"), ("3", 4, "d3", "d3b"),
-            ("0", 4, "d0", "d0b"), ("H", 4, "calb", "cal")]
+# switch pairs, left to right: unit kind, array column of the track they hang from, left gate, right gate, right node
+SWITCHES = [("1", 3, "d1", "d1b", "foldb"), ("4", 3, "d4", "d4b", "foldb"), ("2", 3, "d2", "d2b", "foldb"),
+            ("3", 4, "d3", "d3b", "foldb"), ("0", 4, "d0", "d0b", "foldb"), ("H", 4, "cal", "calb", "folda")]
 
 # folding wires below the array, in met3
 Y_FOLD = {"folda": -2.3, "foldb": -3.1}
@@ -605,7 +605,7 @@ def draw_trim_dac(layout):
     d.label("met1", "vdd", -0.6, 4 * DAC_PY)
 
     # switch columns hang from their tracks
-    hang = {(column, kind): Y_JUMP for kind, column, _, _ in SWITCHES}
+    hang = {(column, kind): Y_JUMP for kind, column, *_ in SWITCHES}
     hang[(4, "R")] = Y_TOP
 
     # met2 tracks and the met3 lines joining them
@@ -629,7 +629,7 @@ def draw_trim_dac(layout):
     lw, sl, gap = 0.42, 0.5, 0.5
     length = 2 * 0.29 + sl
     lefts, rights = [], []
-    for kind, j, left_gate, right_gate in SWITCHES:
+    for kind, j, left_gate, right_gate, right_node in SWITCHES:
         cx = j * DAC_PX + TRACKS[j][kind]
         a = mos(d, cx - gap / 2 - length, Y_SWITCH, lw, sl, 1, "nfet", gate="bottom")
         b = mos(d, cx + gap / 2, Y_SWITCH, lw, sl, 1, "nfet", gate="bottom")
@@ -641,7 +641,7 @@ def draw_trim_dac(layout):
             d.box("met1", x - 0.13, top - 0.1, x + 0.13, Y_JUMP + 0.16)
         d.box("met1", inner_a - 0.13, Y_JUMP - 0.16, inner_b + 0.13, Y_JUMP + 0.16)
         d.via(cx, Y_JUMP, "met1", "met2")
-        # folding nodes (the half unit's left switch dumps to vss)
+        # folding nodes (the half unit's left switch dumps to vss, its right one joins folda)
         if kind == "H":
             d.via(outer_a, Y_SWITCH + lw / 2, "met1", "met2")
             d.wire("met2", [(outer_a, Y_SWITCH + lw / 2), (outer_a, Y_PTAP + 0.205)])
@@ -649,8 +649,8 @@ def draw_trim_dac(layout):
         else:
             d.box("met1", outer_a - 0.13, top - 0.1, outer_a + 0.13, Y_FOLD["folda"])
             d.via(outer_a, Y_FOLD["folda"], "met1", "met3")
-        d.box("met1", outer_b - 0.13, top - 0.1, outer_b + 0.13, Y_FOLD["foldb"])
-        d.via(outer_b, Y_FOLD["foldb"], "met1", "met3")
+        d.box("met1", outer_b - 0.13, top - 0.1, outer_b + 0.13, Y_FOLD[right_node])
+        d.via(outer_b, Y_FOLD[right_node], "met1", "met3")
         # gates down to the ports
         for device, name in ((a, left_gate), (b, right_gate)):
             gx, gy = device["gate"]
@@ -789,7 +789,7 @@ def draw_miller_cap(layout):
 
     # switches below the inner plate
     base = -6.0
-    msn = mos(d, 1.0, base, 1.0, 0.15, 2, "nfet_lvt", reach=1.7)
+    msn = mos(d, 1.0, base, 1.0, 0.15, 4, "nfet_lvt", reach=1.7)
     mhn = mos(d, msn["right"] + 1.0, base, 0.42, 0.15, 1, "nfet", reach=1.7)
     msp = mos(d, mhn["right"] + 3.0, base, 2.0, 0.35, 2, "pfet_lvt", reach=1.7)
     mhp = mos(d, msp["right"] + 1.0, base, 0.42, 0.15, 1, "pfet", reach=1.7)

@@ -28,12 +28,13 @@ def netlist():
         lines.append(f"XMsb{bit} foldb d{bit}b unit{bit} vss {SWITCH} ; minimum area, little charge at a code change")
     lines += [
         "",
-        "* half LSB against the bits, in cal only",
-        "* The search ends one LSB wide on the low side of zero, so one unit on the mirror side during the",
-        "* comparisons, removed afterwards, centres the residual to +-1/2 LSB.",
+        "* half LSB with the bits, after cal only",
+        "* The 31 units balance between codes 15 and 16, so a part with no offset would sit on a tie, half an LSB",
+        "* out. One unit on folda after cal, dumped during the comparisons, balances the running DAC on code 15,",
+        "* and the search, which ends one LSB wide on one side of zero, leaves a residual of +-1/2 LSB.",
         f"XMhalf half ibias vdd vdd {UNIT} ; unit",
-        f"XMhc foldb cal half vss {SWITCH} ; in cal, to the mirror side",
-        f"XMhd vss calb half vss {SWITCH} ; after cal, dumped",
+        f"XMhc folda calb half vss {SWITCH} ; after cal, to the bits' side",
+        f"XMhd vss cal half vss {SWITCH} ; in cal, dumped",
         "",
         ".ends trim_dac",
         "",

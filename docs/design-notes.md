@@ -103,6 +103,13 @@ kOhm at ss, -20 C, 1.62 V with V1 at 0.76 V, and moved the main loop's unity gai
 fingers. On the extracted cell at ss_cold it reads 3.9 kOhm with V1 at 0.75 V, with a peak of 6.3 kOhm at V1 0.81
 to 0.87 V, and at most 3.7 kOhm at 105 C (a DC sweep of V1 on the cell alone).
 
+In the loop the branch read more: the `stab` bench now prints the real part of Cc's branch impedance at 10 MHz
+(`ccsw_kohm`), and with two NMOS fingers it gave 5.9 kOhm at ss_cold, -20 C, 50 uA
+(`signoff sim signoff/inulo.toml stab --corner ss_cold`, drawn cells extracted). The NMOS of the series gate is
+now four 1 um fingers, and the same runs give at most 3.8 kOhm at ss_cold, 2.1 kOhm at tt and 1.5 kOhm at ff_hot,
+with the worst phase margin unchanged (69.1 deg at ff_hot, 50 uA, 105 C). Row `miller_switch_resistance` holds it
+at 5 kOhm at every load and both temperatures.
+
 ## Whole-macro decks started from an enabled operating point
 
 The decks `main`, `enable` and `ramp` solved their operating point before the controller's reset reached the
@@ -142,3 +149,34 @@ contact columns are now drawn at least as long as that area asks.
 Installing the klayout module with pip into the flow's Python replaced the version that the kit's scripts were
 installed with. The layout scripts run in `$PYTHON_EXE` as it is, and `.ci/run` installs the pinned module from PyPI
 only when `$PYTHON_EXE` is not set or has no klayout module, and then into `python3`, not into the flow's Python.
+
+## A part with no offset on a tie between two codes
+
+On the extracted core at ss_cold the second calibration of the `enable` bench found code 15 where the first had
+found 16 (row `recalibration_repeats` 1, VOUT -1.2 mV then +1.1 mV). The DAC's 31 units balance half a code
+above code 15, and the half unit that sat on the mirror side during the comparisons put the comparison at code 16
+exactly on the balance for a part with no offset. Every corner's nominal part therefore ended half an LSB out
+(-0.95 to -1.19 mV at VOUT), and its MSB was a tie: V1 stood 34 mV above VT before the strobe, the latch's
+kickback on V1 swung that to -4 to -13 mV during the decision, and the latch's previous state chose the side.
+The half unit now joins folda after `cal` and is dumped during the comparisons. The running DAC balances on code
+15, a part with no offset ends there with no residual, and its comparisons sit half a code from a tie. The residual
+keeps its +-1/2 LSB span, since the running DAC still differs from the comparisons by the same unit. The
+untrimmed error of the `main` bench is now read at code 15. After the change the `enable` bench at ss_cold finds
+code 15 twice and VOUT 1.2000 V both times (`signoff sim signoff/inulo.toml enable --corner ss_cold`, drawn
+cells extracted).
+
+The same seeds in `signoff sim signoff/inulo.toml main --corner tt` (20 samples, drawn cells extracted) show what
+the change does to a part with an offset:
+
+| | before | after |
+|---|---|---|
+| error after trim, nominal part | -1.14 mV (code 16) | -0.001 mV (code 15) |
+| error after trim, 20 samples | -1.51 to +1.58 mV | -2.40 to +0.66 mV |
+| samples that keep their code | | 12, each 1.1 to 1.3 mV lower |
+| samples that take the code below | | 8, each 1.0 to 1.2 mV higher |
+
+Two samples (12 and 16) kept their code from -0.86 and -1.07 mV, where an ideal comparison would have moved them
+down. Their comparisons decided about 0.5 mV at the input away from the balance: the latch's offset and kickback,
+seen through the 1 us in which V1 moves after the clamp lets go, widen the plan's +-1/2 LSB to about +-1 LSB in
+those samples. That sits well inside the specification's +-10 mV, and the spread is the same with the half unit on
+either side; a longer release or a preamplifier before the latch would narrow it.
