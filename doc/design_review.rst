@@ -120,3 +120,94 @@ Two changes to the plan were reviewed in the same way, by the cases below.
        and 16 onto code 15, so a part with no offset ends with no residual, and its comparisons sit half a code
        from a tie (second round, S1).
      - ``main`` bench, trimmed error at every corner and in 20 samples.
+
+Second round
+------------
+
+The landed schematic macro and the plan for the drawn core were reviewed in a second round (R10 to R13 and D1
+to D3). The drawing and extraction of the core added findings of its own (L1 to L3, S1). Figures are from ``signoff run signoff/inulo.toml``, which runs every bench
+on the four drawn cells extracted, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - ``miller_cap`` had no ``vdd`` or ``vss`` port, so its switches' bodies were local nets near V1. Tied to the
+       rails, the series gate read 20.9 kOhm at ss, -20 C, 1.62 V with V1 at 0.76 V, and the main loop's unity
+       gain at ss_cold, 200 uA moved from about 460 to 1220 kHz. A layout with tied wells could not match the
+       schematic.
+     - wrong loop, unbuildable layout
+     - ``vdd`` and ``vss`` ports, bodies on the rails, every instance updated; the series gate is lvt, four
+       1/0.15 um NMOS and two 2/0.35 um PMOS fingers.
+     - ``stab`` bench prints ``ccsw_kohm``, the real part of Cc's branch at 10 MHz in the loop; project row
+       ``miller_switch_resistance`` (5 kOhm) at 50, 100 and 200 uA and both temperatures: worst 3.80 kOhm at ss_cold, -20 C, 50 uA. LVS
+       of ``miller_cap`` in ``signoff run signoff/core.toml``.
+   * - D1
+     - With EN tied to VDD and a 100 us supply ramp, ``ok`` came before the supply was complete, the search ran on
+       a rising supply, and VOUT ended 5.8 mV high at tt.
+     - costs 4.7 mV of error
+     - ``supply_ok``: a level detector that holds the controller's reset until VDD is above about 1.5 V, joined
+       with the bias reference's ``ok``; it draws 0.17 to 0.32 uA once released.
+     - ``ramp`` bench at every corner and both temperatures, with 100 us and 10 us ramps; rows
+       ``ramp_calibrated`` and ``ramp_residual`` (project row, +-2.5 mV): -1.99 to +0.03 mV, each corner's figure after an enable.
+   * - D3
+     - The whole-macro decks solved their operating point before the controller's reset reached the core, so VOUT
+       started at 1.2 V with EN low; ``held_off_in_cal`` (52 mV at ss_cold) measured the bench's discharge.
+     - false figure
+     - ``main``, ``enable`` and ``ramp`` start from the disabled state (``.ic``: VOUT at 0 V, the pass gate at
+       VDD).
+     - ``main`` bench, ``vout_cal_max_v``; row ``held_off_in_cal``: at most 2.2 mV (tt).
+   * - D2
+     - The 1 MHz clock ran on after ``rdy``, so the clock buffer and the controller's registers switched in standby,
+       and the controller's own current was in no figure.
+     - standby current
+     - The controller holds its code with no clock. The ``main`` bench stops the clock at 111 us, about 10 us after
+       ``rdy``, and reads the error and the current with the clock running and stopped.
+     - ``main`` bench: ``vout_err_mv`` with the clock stopped (rows ``vout_error`` and ``vout_error_mismatch``),
+       ``vout_clocked_mv`` before it stops (project row ``vout_error_clocked``), ``iq_ua`` and ``iq_stopped_ua``.
+   * - R12
+     - A code found hot and run cold (or the reverse) carries the trim step's and the offset's drift, which the
+       model cannot show because blocks carry no mismatch.
+     - costs error
+     - None needed: the step is a resistor ratio (R3). The drift is carried in the datasheet's error budget.
+     - ``drift`` bench: each sample's offset and step at -20 and 105 C from the nulling bench in one run, the code
+       found at one end applied at the other; project rows ``trim_drift`` and ``trim_drift_reverse`` (+-10 mV, 20
+       samples).
+   * - Stretch
+     - The 65 deg stretch phase margin was missed by 0.35 deg at ff_hot, 50 uA, 105 C on the schematic.
+     - stretch row
+     - Rdmp is 8 res_high_po_0p69 segments of 13 um (about 54 kOhm) instead of 47 kOhm; no current or area added.
+     - ``stab`` bench; rows ``phase_margin`` and its stretch: worst 69.1 deg at ff_hot, 50 uA, 105 C (68.5 deg on the schematic).
+   * - L1
+     - The first extracted ``stab`` run gave 57.7 deg against 63.4 deg on the schematic at ff_hot, 50 uA, 105 C:
+       the schematic's single wide devices and the drawn fingers fall in different bins of the kit's models
+       (8.7 deg from the stage-2 mirror alone).
+     - false figure
+     - The schematics list each device as the fingers that are drawn.
+     - ``stab`` on the schematic (``-D layout=``) and on the extracted core: worst 68.5 and 69.1 deg.
+   * - L2
+     - Magic's SKY130 deck asks for an n-tap within 15 um of every p-diffusion, which the KLayout deck does not
+       check; the first ``ea_stage1`` had 108 errors.
+     - layout rule
+     - A tap strip along each PMOS row.
+     - Magic DRC in ``signoff run signoff/core.toml``: zero errors in all four cells.
+   * - L3
+     - A planted layout slip, Cc's plates turned round (bottom plate on VOUT), keeps the DRC clean.
+     - layout fault
+     - None needed in the product: LVS catches it.
+     - Planted fault ``cc_plates_turned`` (a patch of the layout script) in ``signoff/core.toml``.
+   * - S1
+     - The DAC balanced half a code above code 15, and the half unit during the comparisons put code 16 exactly on
+       that balance for a part with no offset, so its MSB was a tie: at ss_cold on the extracted core the second
+       calibration found 15 where the first found 16.
+     - costs 1.2 mV, repeatability
+     - The half unit is dumped during the comparisons and joins the bits' folding node after ``cal``; the running
+       DAC balances on code 15.
+     - ``enable`` bench, row ``recalibration_repeats`` (0 at every corner); ``main`` bench, nominal error
+       -0.001 mV at tt and -0.016 mV at ss_cold, both at code 15.

@@ -21,16 +21,6 @@ module inulo_ctrl_cosim (
   assign {clk, en, bias_ok, cmp} = pins_in;
   assign pins_out = {cal, clamp, strobe, code, rdy};
 
-  inulo_ctrl controller (
-      .clk,
-      .en,
-      .bias_ok,
-      .cmp,
-      .cal,
-      .clamp,
-      .strobe,
-      .code,
-      .rdy
-  );
+  inulo_ctrl controller (.*);
 
 endmodule

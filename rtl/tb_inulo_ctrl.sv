@@ -24,17 +24,7 @@ module tb_inulo_ctrl;
 
   real        offset_lsb = 0.0;
 
-  inulo_ctrl dut (
-      .clk,
-      .en,
-      .bias_ok,
-      .cmp,
-      .cal,
-      .clamp,
-      .strobe,
-      .code,
-      .rdy
-  );
+  inulo_ctrl dut (.*);
 
   always #(Period / 2) clk = ~clk;
 

@@ -180,3 +180,18 @@ down. Their comparisons decided about 0.5 mV at the input away from the balance:
 seen through the 1 us in which V1 moves after the clamp lets go, widen the plan's +-1/2 LSB to about +-1 LSB in
 those samples. That sits well inside the specification's +-10 mV, and the spread is the same with the half unit on
 either side; a longer release or a preamplifier before the latch would narrow it.
+
+## The nominal part at ff_hot ends one code high
+
+In `signoff run signoff/inulo.toml` (drawn cells extracted) the nominal part at ff_hot ends on code 16 with
+-1.99 mV at VOUT, where code 15 leaves +0.10 mV. Its comparisons therefore decide about 1 mV at the input away
+from the DAC's balance, twice the error seen at tt in samples 12 and 16 (see the note above). The same figure comes
+from the schematic run (`-D layout=`), so it is not a layout effect. It sits well inside the specification's
++-10 mV and inside the spread of the mismatch samples, and it is open: a longer release of V1 before the strobe, or
+a preamplifier before the latch, is the next thing to try.
+
+## Values of one operating point lost at the next
+
+The first `drift` deck kept each temperature's nulling input in a vector, and every later `op` opened a new plot in
+which those vectors did not exist, so every run failed. The deck now carries them between operating points as
+ngspice variables (`set name = "$&vector"`).
