@@ -7,7 +7,7 @@ CONFIG := signoff/inulo.toml
 CORNER ?= tt
 BENCH ?= main
 
-.PHONY: all rtl logic logic-report cells layout picture model test main bench signoff check clean
+.PHONY: all rtl logic logic-report cells layout picture model flow test main bench signoff check clean
 
 all: rtl
 
@@ -49,6 +49,10 @@ picture: layout
 # small-signal model at the typical corner
 model:
 	$(PYTHON) -m model.loop --params model/params_tt.json
+
+# controller through the stock OpenROAD flow to a routed block, timed at the slow and fast Liberty
+flow:
+	bash flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests/cases

@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# Inulo controller through the OpenROAD flow
+set -euo pipefail
+cd "$(dirname "$0")/.."
+root=$PWD
+work=$root/build/flow
+kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Check the tools
+for tool in yosys openroad klayout make python3; do
+  command -v "$tool" >/dev/null || { echo "flow: missing tool $tool" >&2; exit 1; }
+done
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no OpenROAD flow at FLOW_HOME=${FLOW_HOME:-}" >&2; exit 1; }
+
+# Start from an empty work folder
+rm -rf "$work"
+mkdir -p "$work/timing"
+
+# Run the stock flow to the routed block
+# The flow runs inside the work folder because its last step leaves a scratch file in the current folder.
+echo "flow: synthesis to detailed route, log in build/flow/flow.log"
+if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish \
+    >"$work/flow.log" 2>&1; then
+  tail -n 20 "$work/flow.log" >&2
+  echo "flow: the flow failed" >&2
+  exit 1
+fi
+
+# Time the routed block at each Liberty
+for corner in slow fast typical; do
+  case $corner in
+    slow) lib=sky130_fd_sc_hd__ss_100C_1v60.lib ;;
+    fast) lib=sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+    typical) lib=sky130_fd_sc_hd__tt_025C_1v80.lib ;;
+  esac
+  echo "flow: timing the routed block at $lib"
+  if ! FLOW_RESULTS="$work/results/sky130hd/inulo_ctrl/base" FLOW_CORNER=$corner FLOW_LIB="$kit_lib/$lib" \
+      FLOW_SDC="$root/flow/constraint.sdc" FLOW_OUT="$work/timing" \
+      openroad -threads 1 -no_init -no_splash -exit "$root/flow/time.tcl" >"$work/timing/$corner.log" 2>&1; then
+    tail -n 20 "$work/timing/$corner.log" >&2
+    echo "flow: timing at $corner failed" >&2
+    exit 1
+  fi
+done
+
+# Print the figures
+python3 "$root/flow/figures.py" "$work"

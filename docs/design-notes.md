@@ -180,3 +180,19 @@ down. Their comparisons decided about 0.5 mV at the input away from the balance:
 seen through the 1 us in which V1 moves after the clamp lets go, widen the plan's +-1/2 LSB to about +-1 LSB in
 those samples. That sits well inside the specification's +-10 mV, and the spread is the same with the half unit on
 either side; a longer release or a preamplifier before the latch would narrow it.
+
+## Zero slack from an internal timer command
+
+The first timing session of the flow bench printed a setup and a hold slack of 0.000 ns at both Liberty corners
+(`make flow`). It called `sta::worst_slack_cmd`, an internal command of this OpenROAD build whose arguments are not
+the documented ones, and it returned 0 for both without an error. The session now uses `worst_slack -max` and
+`worst_slack -min`, which gave 99.844 ns and 0.095 ns on the same routed block. It also prints the worst setup and
+hold paths into `build/flow/timing/CORNER.log`, so you can check the figures against a path.
+
+## Hold slack under the repair margin after extraction
+
+With a HOLD_SLACK_MARGIN of 0.1 ns, the routed controller's hold slack at the fast Liberty was 0.095 ns
+(`make flow`, HOLD_SLACK_MARGIN = 0.1 in `flow/config.mk`), on the removal check of `code[1]` against the reset
+synchroniser's second stage. The flow repairs hold against its own parasitic estimate, and the wires extracted in
+the timing session added 5 ps. The margin is now 0.2 ns. The same check then gave 0.199 ns, with 132 logic cells
+instead of 127 (`make flow`).

@@ -1,0 +1,66 @@
+# Controller flow
+
+This folder takes the calibration controller `rtl/inulo_ctrl.sv` through the kit's stock OpenROAD flow scripts on
+sky130hd to a routed block, then times that block itself. Run `make flow` from the repository's root. The script
+empties `build/flow/`, runs the flow from synthesis to the final routed database, times the result in three
+OpenROAD sessions and prints the figures. The sign-off bench `flow` runs the same command, so nothing from an
+earlier run is read. All products stay in `build/flow/`, with the flow's log in `build/flow/flow.log` and the
+timing sessions' logs in `build/flow/timing/`.
+
+| File | Contents |
+|---|---|
+| `config.mk` | design, Liberty corners, hold margin, floorplan, threads and router seed |
+| `constraint.sdc` | clock, derates, port delays and the bound on the asynchronous enables |
+| `run.sh` | the flow, the timing sessions and the figures |
+| `time.tcl` | one timing session on the routed block |
+| `figures.py` | reads the route and timing reports and prints the bench's figures |
+
+## Constraints
+
+| Item | Value |
+|---|---|
+| `clk` | 1000 ns (1 MHz), uncertainty 0.1 ns |
+| Derate | 5% early and late, on cells and nets |
+| `cmp` | input delay 0 to 200 ns |
+| Outputs | output delay 0 to 200 ns, 10 fF load |
+| `en`, `bias_ok` | 100 ns bound into the reset synchroniser, no removal check |
+| Input drive | sky130_fd_sc_hd__buf_4 |
+| Hold margin of the flow's repair | 0.2 ns |
+
+`en` and `bias_ok` only clear the two-stage reset synchroniser, which releases on a clock edge, so they are timed
+against a fixed bound instead of the clock. The synchroniser's output, which clears the rest of the registers, is
+timed as usual, with recovery and removal checks.
+
+## Corners
+
+The flow repairs at both Liberty corners (CORNERS = slow fast). The platform ships only the typical Liberty, so
+`config.mk` names the kit's slow and fast files. Each timing session loads one Liberty and extracts the routed
+wires with the platform's OpenRCX rules, which have one nominal set and no RC corners.
+
+| Session | Liberty | Used for |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | setup and hold slack |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | setup and hold slack |
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | power |
+
+The power is an estimate. Every input but the clock makes 0.1 transitions per clock period, and the timer
+propagates activity to the inner nets. After calibration the controller holds its code and only the clock
+toggles, so the figure is high for a part in regulation.
+
+## Results
+
+From `signoff sim signoff/inulo.toml flow` with the files in this folder (NUM_CORES = 2, OR_SEED = 7):
+
+| Figure | Result | Limit |
+|---|---|---|
+| `route_violations` | 0 | 0 |
+| `setup_slack_ns` | 99.844 ns | 0 |
+| `hold_slack_ns` | 0.199 ns | 0 |
+| `cells` | 132 | |
+| `area_um2` | 1421.4 um2 | |
+| `power_uw` | 1.685 uW, estimate | |
+
+The worst setup slack is on the 100 ns bound from `en` at the slow Liberty. The worst clocked setup path has
+796.6 ns of slack at the slow Liberty. The worst hold slack is the removal check of `code[1]` against the
+synchroniser's second stage at the fast Liberty. Synthesis gives 115 cells, 26 of them registers, and the flow adds
+clock and repair buffers.
