@@ -4,13 +4,16 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
 work=$root/build/flow
-kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-# Check the tools
+# Check the tools and the kit
 for tool in yosys openroad klayout make python3; do
   command -v "$tool" >/dev/null || { echo "flow: missing tool $tool" >&2; exit 1; }
 done
-[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no OpenROAD flow at FLOW_HOME=${FLOW_HOME:-}" >&2; exit 1; }
+for name in FLOW_HOME PDK_ROOT; do
+  [ -n "${!name:-}" ] || { echo "flow: $name is not set" >&2; exit 1; }
+done
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no OpenROAD flow at $FLOW_HOME" >&2; exit 1; }
+kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Start from an empty work folder
 rm -rf "$work"
