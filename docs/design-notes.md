@@ -195,3 +195,19 @@ a preamplifier before the latch, is the next thing to try.
 The first `drift` deck kept each temperature's nulling input in a vector, and every later `op` opened a new plot in
 which those vectors did not exist, so every run failed. The deck now carries them between operating points as
 ngspice variables (`set name = "$&vector"`).
+
+## Zero slack from an internal timer command
+
+The first timing session of the flow bench printed a setup and a hold slack of 0.000 ns at both Liberty corners
+(`make flow`). It called `sta::worst_slack_cmd`, an internal command of this OpenROAD build whose arguments are not
+the documented ones, and it returned 0 for both without an error. The session now uses `worst_slack -max` and
+`worst_slack -min`, which gave 99.844 ns and 0.095 ns on the same routed block. It also prints the worst setup and
+hold paths into `build/flow/timing/CORNER.log`, so you can check the figures against a path.
+
+## Hold slack under the repair margin after extraction
+
+With a HOLD_SLACK_MARGIN of 0.1 ns, the routed controller's hold slack at the fast Liberty was 0.095 ns
+(`make flow`, HOLD_SLACK_MARGIN = 0.1 in `flow/config.mk`), on the removal check of `code[1]` against the reset
+synchroniser's second stage. The flow repairs hold against its own parasitic estimate, and the wires extracted in
+the timing session added 5 ps. The margin is now 0.2 ns. The same check then gave 0.199 ns, with 132 logic cells
+instead of 127 (`make flow`).
