@@ -9,17 +9,20 @@ xlogic vdd 0 en cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b 
 iload vout 0 {iload}
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=387 l=387
 
-vdd vdd 0 {vdd}
+* supply falling from 1.98 V at 0.25 V/ms, slow against the loop
+vdd vdd 0 pwl(0 1.98 20u 1.98 3540u 1.1)
 vrefs vrefs 0 0.6
 rref vrefs vref 10k
 cref vref 0 1p
 
 .control
-* sweep the supply down until VOUT is 1% low
-dc vdd 1.98 1.1 -2m
-meas dc vnominal find v(vout) at=1.62
+* lower the supply until VOUT is 1% low
+tran 1u 3540u 0 4u
+meas tran t_nominal when v(vdd)=1.62
+meas tran vnominal find v(vout) at=t_nominal
 let vlimit = 0.99*vnominal
-meas dc vin_drop when v(vout)=vlimit fall=1
+meas tran t_drop when v(vout)=vlimit fall=1
+meas tran vin_drop find v(vdd) at=t_drop
 let dropout = (vin_drop - vlimit)*1000
 echo "dropout_mv = $&dropout"
 .endc

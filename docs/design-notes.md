@@ -211,3 +211,11 @@ With a HOLD_SLACK_MARGIN of 0.1 ns, the routed controller's hold slack at the fa
 synchroniser's second stage. The flow repairs hold against its own parasitic estimate, and the wires extracted in
 the timing session added 5 ps. The margin is now 0.2 ns. The same check then gave 0.199 ns, with 132 logic cells
 instead of 127 (`make flow`).
+
+## A DC sweep for dropout that took 13 minutes
+
+The `dropout` bench swept VDD from 1.98 to 1.1 V in 2 mV steps, and at -20 C nearly every point failed to converge
+from the one before and fell back on gmin stepping (388 of 440 points at tt), so one run took 13 minutes and the
+whole bench 47 core-minutes. The bench now lowers the supply at 0.25 V/ms in a transient run, slow against the loop,
+and reads VIN where VOUT is 1% low. At tt, 200 uA, -20 C it gives 173.65 mV against 173.64 mV from the sweep, in 8 s
+(`signoff sim signoff/inulo.toml dropout --corner tt --at temp=-20`).
