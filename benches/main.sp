@@ -37,6 +37,7 @@ rclk clks clk 1k
 .control
 save v(vout) v(en) v(clk) i(vdd) i(vsense) v(cal) v(rdy) v(d0) v(d1) v(d2) v(d3) v(d4)
 tran 20n 175u 0 20n
+wrdata enable.txt v(en) v(cal) v(rdy) v(vout)
 let half = 0.5*v(en)[length(v(en))-1]
 meas tran t_en when v(en)=half rise=1
 meas tran t_cal when v(cal)=half fall=1

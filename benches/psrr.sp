@@ -18,6 +18,7 @@ cref vref 0 1p
 
 .control
 ac dec 20 10 10meg
+wrdata psrr.txt v(vout)
 let rejection = -db(v(vout))
 meas ac psrr_dc_db find rejection at=10
 meas ac psrr_100k_db find rejection at=100k
