@@ -56,7 +56,7 @@ Rvt vt_sum vt 10k
 Cvt vt 0 0.15p
 
 * Latch and its loads
-Xlatch vdd 0 v1 vt strobe cmpa cmp_complement sa_latch
+Xlatch vdd 0 v1 vt strobe cal cmpa cmp_complement sa_latch
 Xcomplement_load vdd 0 cmp_complement cmp_complement_out io_buf
 
 .control

@@ -27,7 +27,7 @@ Rstrobe strobe_source strobe_in 1k
 Xstrobe vdd 0 strobe_in clk io_buf
 
 * Latch and its loads
-Xlatch vdd_latch 0 inp inn clk q qb sa_latch
+Xlatch vdd_latch 0 inp inn clk vdd q qb sa_latch
 Xq_load vdd 0 q q_out io_buf
 Xqb_load vdd 0 qb qb_out io_buf
 Cq_out q_out 0 5f

@@ -9,7 +9,7 @@ xs1 vdd 0 fby vref cal calb clamp clampb v1 vpm folda foldb ib1 ea_stage1
 xs2 vdd 0 v1 vpm vg cal ea_stage2
 xcc vdd 0 v1c vout vpm cal calb miller_cap
 xpf vdd 0 vg vout fbx calb pass_fb
-xlat vdd 0 v1 vpm strobe cmpa cmpab sa_latch
+xlat vdd 0 v1 vpm strobe cal cmpa cmpab sa_latch
 
 * main loop probe, x on the divider side
 vprobe fbx fby dc 0 ac {vinj}

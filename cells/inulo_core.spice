@@ -17,5 +17,5 @@ xcc vdd vss v1 vout vpm cal calb miller_cap
 xpf vdd vss vg vout fb calb pass_fb
 
 * offset comparator, V1 against VT
-xlat vdd vss v1 vpm strobe cmpa cmpab sa_latch
+xlat vdd vss v1 vpm strobe cal cmpa cmpab sa_latch
 .ends

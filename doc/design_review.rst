@@ -125,7 +125,7 @@ Second round
 ------------
 
 The landed schematic macro and the plan for the drawn core were reviewed in a second round (R10 to R13 and D1
-to D3). The drawing and extraction of the core added findings of its own (L1 to L3, S1). Figures are from ``signoff run signoff/inulo.toml``, which runs every bench
+to D3). The drawing and extraction of the core added findings of its own (L1 to L3, S1 and S2). Figures are from ``signoff run signoff/inulo.toml``, which runs every bench
 on the four drawn cells extracted, unless the row says otherwise.
 
 .. list-table::
@@ -211,3 +211,12 @@ on the four drawn cells extracted, unless the row says otherwise.
        DAC balances on code 15.
      - ``enable`` bench, row ``recalibration_repeats`` (0 at every corner); ``main`` bench, nominal error
        -0.001 mV at tt and -0.016 mV at ss_cold, both at code 15.
+   * - S2
+     - At ff_hot the first stage's gain is about 100, so half an LSB moves V1 only 54 mV from VT. The latch's
+       kickback moved the high-impedance V1 by 124 mV and the low-impedance VT by 29 mV, and the nominal part ended
+       one code high (-1.99 mV where code 15 leaves +0.10 mV).
+     - costs 2 mV
+     - A preamplifier with equal resistive loads in ``sa_latch``, on only while ``cal`` is high, so the kick is
+       common mode.
+     - ``main`` bench, nominal error at every corner (row ``vout_error``); ``latch`` bench, row
+       ``latch_decides``.

@@ -4,7 +4,7 @@ xbias vdd 0 en vref ib1 iu ok vix vix bias_ref
 xdac vdd 0 d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b folda foldb iu 0 vdd trim_dac
 xs1 vdd 0 fb vref 0 vdd 0 vdd v1 vpm folda foldb ib1 ea_stage1
 xs2 vdd 0 v1 vpm vg vdd ea_stage2
-xlat vdd 0 v1 vpm 0 cmpa cmpab sa_latch
+xlat vdd 0 v1 vpm 0 0 cmpa cmpab sa_latch
 rvg vg vdd 1meg
 
 * supply and reference

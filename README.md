@@ -33,7 +33,7 @@ Design", section 3.1, with a series RC from the pass gate to VDD that damps the 
 | `ea_stage2` | Mp7 into a 1:4 NMOS mirror (pull-down, off in hold), Mpf from VPM (feed-forward pull-up), Rdmp-Cdmp | drawn, extracted |
 | `miller_cap` | 8 pF of cap_mim_m3_1 behind an lvt transmission gate with its bodies on the rails, inner plate held at VT in cal | drawn, extracted |
 | `pass_fb` | 40/0.5 um pfet_01v8 pass device, 4 x 100 kOhm res_high_po divider with Cff, hold switch | schematic |
-| `sa_latch` | StrongARM latch with an SR output stage | schematic |
+| `sa_latch` | preamplifier with equal resistive loads (on only during cal), StrongARM latch, SR output stage | schematic |
 | `io_inv`, `io_buf` | transistor buffers between the controller's bridges and the analog inputs | schematic |
 | `inulo_core`, `inulo_logic`, `inulo` | parents: the analog core, the logic with the controller, the macro | |
 
@@ -120,9 +120,7 @@ from its schematic. The worst value over all corners is given.
 | Model phase margin against the transistors | 5 deg | not built | not built | |
 | Controller through the OpenROAD flow | no violation, no negative slack | not built | not built | |
 
-The error after a supply ramp is each corner's error after an enable, since the ramp ends on the same code. The
-nominal part at ff_hot ends one code high (-1.99 mV where code 15 leaves +0.10 mV), which the design notes record
-as open. The trim step at the input is 1.08 to 1.14 mV at tt over both temperatures
+The error after a supply ramp is each corner's error after an enable, since the ramp ends on the same code. The trim step at the input is 1.08 to 1.14 mV at tt over both temperatures
 (`signoff sim signoff/inulo.toml dac --corner tt`).
 
 ## Sign-off

@@ -181,14 +181,24 @@ seen through the 1 us in which V1 moves after the clamp lets go, widen the plan'
 those samples. That sits well inside the specification's +-10 mV, and the spread is the same with the half unit on
 either side; a longer release or a preamplifier before the latch would narrow it.
 
-## The nominal part at ff_hot ends one code high
+## Latch kickback on V1
 
-In `signoff run signoff/inulo.toml` (drawn cells extracted) the nominal part at ff_hot ends on code 16 with
--1.99 mV at VOUT, where code 15 leaves +0.10 mV. Its comparisons therefore decide about 1 mV at the input away
-from the DAC's balance, twice the error seen at tt in samples 12 and 16 (see the note above). The same figure comes
-from the schematic run (`-D layout=`), so it is not a layout effect. It sits well inside the specification's
-+-10 mV and inside the spread of the mismatch samples, and it is open: a longer release of V1 before the strobe, or
-a preamplifier before the latch, is the next thing to try.
+In `signoff run signoff/inulo.toml` (drawn cells extracted) the nominal part at ff_hot ended on code 16 with
+-1.99 mV at VOUT, where code 15 leaves +0.10 mV, and the schematic run (`-D layout=`) gave the same. The waveforms
+of `signoff sim signoff/inulo.toml main --corner ff_hot` showed the cause. Half an LSB at the input moves V1 only
+54 mV from VT at ff_hot, because the first stage's gain there is about 100, and when the strobe rose the latch's
+input pair kicked V1 down by 124 mV and VPM by only 29 mV, since V1 is a high-impedance node and VPM a
+low-impedance one. The latch read -43 mV and kept the MSB. At tt the same kick took 176 mV down to 71 mV, still
+the right sign, and the kick also explains the samples that kept their code in the note above.
+
+The latch now has a preamplifier, an NMOS pair with two equal 200 kOhm res_high_po loads that is on only while
+`cal` is high, so both latch inputs see the same impedance and the kick is common mode. It adds a gain of about 3
+and draws 0.8 to 1.4 uA during calibration and nothing after it. After the change the nominal part ends on code 15
+at every corner (+0.095 mV at ff_hot, -0.001 mV at tt, -0.016 mV at ss_cold), the quiescent current at tt is still
+27.28 uA, and the 20 samples at tt give -1.36 to +1.69 mV where they gave -1.76 to +1.69 mV
+(`signoff sim signoff/inulo.toml main --corner CORNER`, drawn cells extracted). The latch bench still resolves
+0.2 mV of either sign at every corner, with 2.2 to 3.9 mV of kick on its 100 kOhm source
+(`signoff sim signoff/inulo.toml latch --corner CORNER`).
 
 ## Values of one operating point lost at the next
 
