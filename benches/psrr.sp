@@ -22,7 +22,5 @@ wrdata psrr.txt v(vout)
 let rejection = -db(v(vout))
 meas ac psrr_dc_db find rejection at=10
 meas ac psrr_100k_db find rejection at=100k
-echo "psrr_dc_db = $&psrr_dc_db"
-echo "psrr_100k_db = $&psrr_100k_db"
 .endc
 .end

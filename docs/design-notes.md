@@ -226,6 +226,8 @@ instead of 127 (`make flow`).
 
 The `dropout` bench swept VDD from 1.98 to 1.1 V in 2 mV steps, and at -20 C nearly every point failed to converge
 from the one before and fell back on gmin stepping (388 of 440 points at tt), so one run took 13 minutes and the
-whole bench 47 core-minutes. The bench now lowers the supply at 0.25 V/ms in a transient run, slow against the loop,
-and reads VIN where VOUT is 1% low. At tt, 200 uA, -20 C it gives 173.65 mV against 173.64 mV from the sweep, in 8 s
-(`signoff sim signoff/inulo.toml dropout --corner tt --at temp=-20`).
+whole bench 47 core-minutes. The bench now lowers the supply from the corner's level to 1.1 V in 3.5 ms in a transient
+run, slow against the loop, and reads VIN where VOUT is 1% below its value at the corner's supply. At tt, 200 uA,
+-20 C it gives 173.60 mV against 173.64 mV from the sweep, and 188.58 against 188.62 mV at ss_cold, -20 C, in
+about 8 s a run (`signoff sim signoff/inulo.toml dropout --corner CORNER`). A first version started every corner
+at 1.98 V, and sign-off refused it because the deck no longer used the corner's supply.
