@@ -7,7 +7,7 @@ CONFIG := signoff/inulo.toml
 CORNER ?= tt
 BENCH ?= main
 
-.PHONY: all rtl logic logic-report cells layout picture model flow test main bench signoff check clean
+.PHONY: all rtl logic logic-report cells layout picture plots model flow test main bench signoff check clean
 
 all: rtl
 
@@ -45,6 +45,10 @@ layout:
 # the README's picture of the four cells
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout doc/layout.png
+
+# the datasheet's curves in doc/ from a whole sign-off run; PLOT_ARGS=--per-bench reads signoff sim's runs
+plots:
+	$(PYTHON) tools/plot_datasheet.py $(PLOT_ARGS)
 
 # small-signal model at the typical corner
 model:

@@ -219,3 +219,15 @@ from the one before and fell back on gmin stepping (388 of 440 points at tt), so
 whole bench 47 core-minutes. The bench now lowers the supply at 0.25 V/ms in a transient run, slow against the loop,
 and reads VIN where VOUT is 1% low. At tt, 200 uA, -20 C it gives 173.65 mV against 173.64 mV from the sweep, in 8 s
 (`signoff sim signoff/inulo.toml dropout --corner tt --at temp=-20`).
+
+## Loads compared as floating-point numbers in the plot script
+
+The first run of `tools/plot_datasheet.py --per-bench` stopped with "no stab run at tt, 50 uA, 105 C", although the
+run folder `tt_iload_50u_temp_105` was there. The script read 50u as 50 x 1e-6, which is not the same double as
+50e-6, and looked the runs up by that value. It now keys the stability runs by their load in uA, rounded, and
+compares the PSRR runs' load with a tolerance.
+
+## Enable lines hidden behind each other
+
+The first enable picture drew `en`, `cal` and `rdy` on one axis. `en` and `cal` both sit at 1.8 V from 10 to 60 us,
+so the edge of `en` was hard to find. Each line now has its own panel above VOUT.
