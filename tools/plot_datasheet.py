@@ -191,7 +191,10 @@ def loop_gain_curves(folder, corners):
     sweeps = {}
     for corner, parameters, path in found:
         freqs, gains = read_sweep(os.path.join(path, "main.txt"))
-        frequency, margin = loopgain.worst_margin(freqs, gains)
+        try:
+            frequency, margin = loopgain.worst_margin(freqs, gains)
+        except ValueError as error:
+            raise DataError(f"{path}: {error}") from error
         load_ua = round(parameter(parameters, "iload", path) * 1e6, 6)
         key = (corner, load_ua, temperature(corner, parameters, corners))
         sweeps[key] = (freqs, gains, margin, path)

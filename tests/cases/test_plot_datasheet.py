@@ -215,6 +215,15 @@ def test_loop_gain_without_the_tt_run_fails(tmp_path):
         plot_datasheet.loop_gain_curves(str(tmp_path), CORNERS)
 
 
+def test_loop_gain_without_a_crossing_fails(tmp_path):
+    print("a stab run whose loop gain never reaches 0 dB names its folder")
+    make_stab(str(tmp_path), "ff_hot_iload_50u_temp_105")
+    path = tmp_path / "ss_cold_iload_50u_temp_-20"
+    write_complex(str(path / "main.txt"), *sweep(two_pole(0.5, 2 * math.pi * 100, 2 * math.pi * 1e6)))
+    with pytest.raises(plot_datasheet.DataError, match="ss_cold_iload_50u_temp_-20"):
+        plot_datasheet.loop_gain_curves(str(tmp_path), CORNERS)
+
+
 def test_psrr_known_answer(tmp_path):
     print("10 mV at VOUT for 1 V of ripple is 40 dB")
     make_psrr(str(tmp_path), magnitude=0.01)
