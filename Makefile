@@ -7,7 +7,7 @@ CONFIG := signoff/inulo.toml
 CORNER ?= tt
 BENCH ?= main
 
-.PHONY: all rtl logic logic-report cells layout picture model test main bench signoff check clean
+.PHONY: all rtl logic logic-report cells layout picture model model-sweeps test main bench signoff check clean
 
 all: rtl
 
@@ -49,6 +49,11 @@ picture: layout
 # small-signal model at the typical corner
 model:
 	$(PYTHON) -m model.loop --params model/params_tt.json
+
+# Verilog-A model's line and load sweeps over 32 codes, every corner, for the datasheet
+model-sweeps: build/cells/trim_dac.spice layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2 --out build/model/signoff
+	$(PYTHON) -m model.plots build/model/signoff/spec/model build/model/sweeps.csv doc
 
 test:
 	$(PYTHON) -m pytest -q tests/cases
