@@ -37,7 +37,7 @@ names the bench, row or test that now covers it. Rows are rows of ``signoff/inul
      - DAC units from VREF/Rdac, Rdac made of the same res_high_po segments as the bias resistor, and the input
        pair of the same lvt type as the beta multiplier, so the step is a resistor ratio.
      - ``dac`` bench at -20 and 105 C (``dac_step_mv``, ``dac_span_mv``); row ``trim_span``. The
-       calibrate-hot, run-cold case waits for the Verilog-A model (listed in ``signoff/pending``).
+       calibrate-hot, run-cold case is not built yet (listed in ``signoff/pending``).
    * - R4
      - A search around a zero between codes always stops on one side, and V1 starts each bit from a rail.
      - costs 1 to 1.5 mV
@@ -71,7 +71,8 @@ names the bench, row or test that now covers it. Rows are rows of ``signoff/inul
      - The divider's 100 kOhm and the input pair's gate capacitance make a pole at 1 to 5 MHz.
      - costs margin
      - Cff (0.5 pF MIM) across R1; the model carries the FB node.
-     - ``stab`` bench; row ``phase_margin``. Row ``model_pm_match`` waits for the Verilog-A model.
+     - ``stab`` bench; row ``phase_margin``. The ``model`` bench fits Cff and the FB node's capacitance in
+       ``pass_fb`` and holds the model's margins to the transistors' in row ``model_pm_match``.
    * - C1
      - ``rdy`` rose in the cycle ``cal`` fell, while VOUT was still at 0 V, so a user would release the
        wake-up domain on an unpowered rail.

@@ -10,15 +10,15 @@ import sys
 from model import blocks, fit, netlist, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODULES = ("ea_stage1", "trim_dac", "ea_stage2", "miller_cap", "pass_fb")
+MODULES = tuple(netlist.MODULES)
 CODES = range(32)
 LINE = (1.62, 1.98, 0.06)
 LOAD = (50e-6, 200e-6, 25e-6)
 SCALES = {"us": 1e6, "ns": 1e9, "na": 1e9, "ua": 1e6, "ff": 1e15, "pf": 1e12, "kohm": 1e-3, "mohm": 1e-6,
           "mv": 1e3, "v": 1.0, "one": 1.0}
 SHOWN = {
-    "ea_stage1": {"gm1": "us", "ro1": "mohm", "gsup": "us", "kv": "one", "share": "one", "c1": "ff", "gmm": "us", "cpm": "ff", "gfold": "us", "cfold": "ff",
-                  "cin": "ff", "vos": "mv"},
+    "ea_stage1": {"gm1": "us", "ro1": "mohm", "gsup": "us", "kv": "one", "share": "one", "c1": "ff", "gmm": "us",
+                  "cpm": "ff", "gfold": "us", "cfold": "ff", "cin": "ff", "vos": "mv"},
     "trim_dac": {"iunit": "na", "half": "one"},
     "ea_stage2": {"gm2": "us", "tau2": "ns", "gmf": "us", "gdown": "us", "gup": "us", "cg": "ff", "rdmp": "kohm",
                   "cdmp": "pf", "cin1": "ff", "cinf": "ff", "cgdf": "ff", "i2": "ua"},

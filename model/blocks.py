@@ -57,7 +57,7 @@ def first_stage(folder, header, netlist, op, settings):
         "ifa 0 folda dc 0 ac {afa}",
     ] + CODE_LINES + [
         ".control", "op",
-    ] + echo({"s1_iv1": "i(vv1)", "s1_vpm": "v(vpm)", "s1_folda": "v(folda)", "s1_ivdd": "-i(vdd)"}) + [
+    ] + echo({"s1_iv1": "i(vv1)", "s1_vpm": "v(vpm)", "s1_folda": "v(folda)"}) + [
         "alterparam afb=1", "reset", SWEEP,
         "wrdata s1_fb_v1.txt i(vv1)", "wrdata s1_fb_vpm.txt v(vpm)", "wrdata s1_fb_in.txt -i(vfb)",
         "alterparam afb=0", "alterparam av1=1", "reset", SWEEP,
@@ -69,7 +69,7 @@ def first_stage(folder, header, netlist, op, settings):
         ".endc", spice.parameters(settings),
     ]
     log = spice.run(folder, "first_stage", lines)
-    dc = spice.figures(log, ["s1_iv1", "s1_vpm", "s1_folda", "s1_ivdd"])
+    dc = spice.figures(log, ["s1_iv1", "s1_vpm", "s1_folda"])
     freqs, transfer = complex_sweep(folder, "s1_fb_v1.txt")
     _, vpm = complex_sweep(folder, "s1_fb_vpm.txt")
     _, input_admittance = complex_sweep(folder, "s1_fb_in.txt")
@@ -101,7 +101,7 @@ def first_stage(folder, header, netlist, op, settings):
     # input offset: the model's V1 current at this point matches the transistors'
     vid = op["fby"] - op["vref"]
     vos = vid - dc["s1_iv1"] / gm1
-    # tail current of a weak-inversion pair, whose tanh has the slope gm1
+    # tail current of a weak-inversion pair with a slope factor near 1.4, whose tanh has the slope gm1
     ut = BOLTZMANN_OVER_Q * (settings["temp"] + 273.15)
     return {
         "gm1": gm1, "itail": 2 * 1.4 * ut * gm1, "vos": vos, "gfold": gfold, "cfold": cfold,
@@ -133,6 +133,11 @@ def trim(folder, header, netlist, op, settings):
     dc = spice.figures(log, ["dac_a0", "dac_b0", "dac_a31", "dac_b31", "dac_a31cal"])
     iunit = fit.positive("iunit", (dc["dac_a31"] - dc["dac_a0"]) / 31)
     half = fit.positive("half", (dc["dac_a31"] - dc["dac_a31cal"]) / iunit)
+
+    # the units leave foldb as they join folda
+    complement = (dc["dac_b0"] - dc["dac_b31"]) / 31 / iunit
+    if abs(complement - 1) > 0.05:
+        raise fit.FitError(f"foldb loses {complement:.3f} units for each unit folda gains")
     return {"iunit": iunit, "half": half}
 
 
@@ -254,8 +259,8 @@ def pass_divider(folder, header, netlist, op, settings):
                              anchor=(vdd - op["vg"], vdd - op["vout"], gm, gds))
     return {
         "ispec": device["ispec"], "vth": device["vth"], "n": device["n"], "lambda": device["lambda"],
-        "theta": device["theta"], "sigma": device["sigma"], "ut": ut, "cgs": cgs, "cgd": cgd, "cdb": cdb, "r1": r1, "r2": r2,
-        "cff": cff, "cfb": cfb,
+        "theta": device["theta"], "sigma": device["sigma"], "ut": ut, "cgs": cgs, "cgd": cgd, "cdb": cdb,
+        "r1": r1, "r2": r2, "cff": cff, "cfb": cfb,
         "fit_worst": device["worst_strong"],
     }
 

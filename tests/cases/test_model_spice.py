@@ -70,3 +70,25 @@ def test_model_netlist_wraps_every_module(tmp_path):
     del values["pass_fb"]
     with pytest.raises(KeyError):
         netlist.write(path, values)
+
+
+def test_bench_without_its_netlists_fails(monkeypatch, tmp_path):
+    from model import bench
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_HEADER"):
+        bench.main()
+
+
+def test_bench_settings_need_the_corner(monkeypatch):
+    from model import bench
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    monkeypatch.setenv("SIGNOFF_ILOAD", "200u")
+    assert bench.settings_from_environment() == {"vdd": 1.62, "temp": -20.0, "iload": pytest.approx(200e-6)}
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_VDD"):
+        bench.settings_from_environment()

@@ -88,12 +88,59 @@ no block is drawn or extracted yet. The worst value over all corners is given.
 | Second calibration's code against the first (project row) | 0 | 0 | every corner |
 | Output error after a slow supply ramp with EN tied high (project row) | +-10 mV | 5.8 mV | tt |
 | Controller bench failures and unknown outputs after reset | 0 | 0 | Icarus |
-| Model phase margin against the transistors | 5 deg | not built | |
+| Model phase margin against the transistors, 50 and 200 uA | 5 deg | 2.3 deg | ff_hot, 200 uA |
+| Model DC loop gain against the transistors (project row) | 3 dB | 0.03 dB | ff_hot, 200 uA |
+| Model DC PSRR against the transistors (project row) | 3 dB | 0.19 dB | ss_cold, 50 uA |
+| Model trim step against the transistors (project row) | 5% | 2.4% | ss_cold |
+| Model trim range at the input, each side (project row) | 16 mV | 16.5 mV | ff_hot |
 | Controller through the OpenROAD flow | no violation, no negative slack | not built | |
 
 The trim step measured at the input is 1.06 to 1.20 mV over the corners and both temperatures
 (`signoff sim signoff/inulo.toml dac --corner CORNER`). The small-signal model with its first-cut parameters
-(`make model`, `model/params_tt.json`, not yet taken from the transistors) gives 74.7 deg at 50 uA.
+(`make model`, `model/params_tt.json`, not yet taken from the transistors) gives 74.7 deg at 50 uA. The rows of
+the Verilog-A model are from `make model-sweeps`, on the drawn cells extracted.
+
+## Verilog-A model
+
+The model in `model/*.va` gives each analog cell a module with the cell's own ports, so the stability and
+supply-rejection decks run on it unchanged. The `model` bench of `signoff/inulo.toml` builds it afresh at each
+corner and load: it takes the transistors' regulating operating point from the stability deck's circuit, drives each
+block at its ports with AC and DC runs, fits the parameters, compiles the modules with OpenVAF and runs the
+stability, supply-rejection and DAC decks on the model and on the transistors side by side.
+
+| Module | Equations | Fitted from |
+|---|---|---|
+| `ea_stage1` | pair current itail tanh(gm1 (VFB - VREF - vos)/itail) into the folding nodes, REF on the FB gate in `cal`; cascodes carry their share of each folding node's change (gfold, cfold); mirror diode gmm on VPM with cpm, copied into V1; V1 with ro1, c1 and a supply current gsup; V1 clamp to VT | FB, V1, folda and VDD driven in turn, V1 held at its operating point, DAC at code 15 |
+| `trim_dac` | iunit times the code into folda and its complement into foldb, about code 15; the half unit dumped in `cal`, on folda after it | folding nodes held, codes 0 and 31, `cal` high and low |
+| `ea_stage2` | pull-down gm2 from V1 through the NMOS mirror's pole tau2, off in `hold`; pull-up gmf from VPM; output conductance to each rail, cg, Rdmp-Cdmp to VDD; gate loads of Mp7 and Mpf | V1, VPM, VG and VDD driven in turn, the gates held to VDD |
+| `miller_cap` | Cc in series with the switch resistance rsw, bottom-plate load cpar, inner plate held at VT in `cal` | V1 driven, VOUT held |
+| `pass_fb` | EKV drain current in VSG and VSD (ispec, vth, n, lambda, theta and DIBL sigma); cgs, cgd, cdb; divider R1, R2 with Cff and cfb; hold switch | a grid of VSG 0.3 to 1.5 V and VSD 0.02 to 0.9 V above 10 uA, with gm and gds held at the operating point; VG, VOUT and FB driven in turn |
+
+The bias reference and the supply detector are stand-ins with their outputs tied, since the fitted operating point
+carries their currents, and the latch is only its input capacitance. The bench prints every parameter it found with
+its unit in the name (`ea_stage1_gm1_us`, `pass_fb_cff_ff`), and writes the model netlist to
+`model_cells.spice` in its run folder.
+
+`make model-sweeps` runs the bench at every corner and writes the line and load sweeps over all 32 codes to
+`build/model/sweeps.csv` and the plots `doc/model_line.png` and `doc/model_load.png`, both from the model. The line
+sweep runs VDD from 1.62 to 1.98 V at the run's load, and the load sweep 50 to 200 uA at the corner's supply. The
+same `make model-sweeps` gave these figures, with drawn cells extracted.
+
+| Figure | tt 50 uA | tt 200 uA | ss_cold 50 uA | ss_cold 200 uA | ff_hot 50 uA | ff_hot 200 uA |
+|---|---|---|---|---|---|---|
+| main-loop margin, model / transistors (deg) | 84.6 / 86.1 | 115.9 / 117.2 | 100.9 / 102.0 | 119.3 / 119.4 | 67.7 / 69.1 | 101.0 / 103.3 |
+| inner-loop margin, model / transistors (deg) | 89.7 / 91.3 | 104.0 / 106.1 | 93.7 / 95.3 | 103.2 / 105.2 | 86.6 / 88.3 | 106.1 / 108.4 |
+| DC loop gain, model / transistors (dB) | 92.65 / 92.65 | 92.64 / 92.65 | 90.30 / 90.30 | 90.29 / 90.29 | 95.32 / 95.30 | 95.23 / 95.20 |
+| DC PSRR, model / transistors (dB) | 85.3 / 85.3 | 84.6 / 84.5 | 82.0 / 81.9 | 79.4 / 79.3 | 72.0 / 71.9 | 71.6 / 71.5 |
+| trim step at the input, model / transistors (mV) | 1.169 / 1.151 | 1.168 / 1.151 | 1.212 / 1.184 | 1.212 / 1.184 | 1.064 / 1.045 | 1.064 / 1.045 |
+| line regulation at code 15, model / transistors (mV/V) | 0.049 / 0.050 | 0.054 / 0.056 | 0.072 / 0.046 | 0.102 / 0.056 | 0.250 / 0.281 | 0.264 / 0.311 |
+| load regulation at code 15, model / transistors (mV/mA) | -0.049 / -0.049 | -0.050 / -0.049 | -0.049 / -0.054 | -0.065 / -0.054 | -0.311 / -0.312 | -0.301 / -0.312 |
+| worst line regulation over 32 codes, model (mV/V) | 0.052 | 0.057 | 0.080 | 0.113 | 0.259 | 0.273 |
+| worst load regulation over 32 codes, model (mV/mA) | -0.053 | -0.054 | -0.054 | -0.072 | -0.322 | -0.311 |
+
+The model's supply terms are fitted as slopes at the corner's own supply, so at ss_cold, where the line sweep runs
+0.36 V above it, the model's line regulation is up to 1.8 times the transistors'. All six runs together take about
+2 minutes of CPU.
 
 ## Sign-off
 
@@ -110,6 +157,7 @@ On a fresh machine, from the repository root:
 | Command | What it does |
 |---|---|
 | `make main` | the whole macro from EN rising through calibration to regulation, at tt (about 40 s) |
+| `make model-sweeps` | the model bench at every corner, with its line and load tables and plots (about 1 minute on 2 cores) |
 | `make check` | the Python tests, then `signoff run signoff/inulo.toml` whole (about 10 minutes on 8 cores), then the open items |
 
 `bash .ci/run` installs the packages first (`requirements.txt` and Debian's make and patch) and then runs
@@ -123,7 +171,7 @@ for the co-simulation is built by `make rtl` with Icarus Verilog, and `make logi
 | `cells/` | one hand-written SPICE subcircuit per block; `trim_dac.spice` is written by `tools/gen_trim_dac.py` |
 | `benches/` | ngspice decks, one figure family each, and `loopgain.py`, which reads the stability sweeps |
 | `rtl/` | the calibration controller, its co-simulation wrapper and its testbench |
-| `model/` | the small-signal model in Python (numpy, scipy, control) |
+| `model/` | the Verilog-A model with its fitting bench, and the small-signal model in Python (numpy, scipy, control) |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/cases/` | pytest cases for the model and the measurement script; `tests/faults/` holds the planted faults |
 | `doc/design_review.rst` | findings of the design review and the test that covers each |

@@ -180,3 +180,55 @@ down. Their comparisons decided about 0.5 mV at the input away from the balance:
 seen through the 1 us in which V1 moves after the clamp lets go, widen the plan's +-1/2 LSB to about +-1 LSB in
 those samples. That sits well inside the specification's +-10 mV, and the spread is the same with the half unit on
 either side; a longer release or a preamplifier before the latch would narrow it.
+
+## Verilog-A model settled above the supply
+
+The first stability run of the model at tt found its operating point with VOUT at 8.6 V, VG at 11.5 V and V1 on
+the supply. Two terms allowed that state. The pass device's length modulation, (1 + lambda VSD), turned negative
+once VOUT rose a volt or two above VDD, so the reversed device sourced current into VOUT. Stage 2 had nothing to
+stop VG at the rails. The pass device now takes the positive part of VSD for its length modulation, and V1 and VG
+each have a soft limit 20 mV outside the rails. The model's operating point now sits at 1.2001 V with V1 and VG
+within 2 mV of the transistors' (model bench at ff_hot, 50 uA, its stability deck's operating point).
+
+## Block fits read the wrong part of a sweep
+
+The first fit of the transistors' first stage stopped on a negative folding-node capacitance. Once it ran, the
+model bench's block decks, run on the model netlist at tt and 50 uA, gave back parameters that differed from those
+the model was built from, which showed three more reading errors.
+
+| Parameter | Error | Cause | Fix |
+|---|---|---|---|
+| cfold | negative | the cascodes' slow gate bias makes the folding node look inductive below a few MHz | read at 30 MHz |
+| ro1 | half | ro1 from V1 to VPM fed the mirror, which doubled V1's conductance | ro1 to VSS, supply current into V1 fitted as its own term |
+| cpm | 28% high | the transfer from FB to VPM carries the folding node's pole too | subtract gmm x cfold / gfold |
+| cg, cinf | 90% and 30% high | Mpf's gate-drain capacitance loads both VG and VPM in their own runs | subtract it from both |
+
+## Trim currents counted twice
+
+The first model put each side's whole DAC current into the folding nodes, while the first stage's fitted operating
+point already held the 16 units a side of the running DAC. VPM stood 21 mV above the transistors' and the mirror
+ran off its fitted point. The trim module now gives each side's current about code 15 with the half unit after
+`cal`, which balances at zero.
+
+## Pass device fitted over its whole grid
+
+With one EKV fit over the whole grid from 1 uA, the pass device's transconductance at the operating point was 6%
+low and its output conductance nearly three times the transistors' (18.3 against 6.5 uS at tt, 50 uA), and the
+model's main-loop margin came out 4.0 degrees under the transistors'. Fitting above 10 uA only, since the device
+carries at least the 50 uA load and the divider in regulation, brought the margin within 1.4 degrees but left the
+output conductance 66% high. The fit now also holds both slopes at the operating point within 5%, and the margins
+agree within 2.3 degrees at every corner and load (`make model-sweeps`).
+
+## Supply rejection of the model at ss_cold
+
+The model's DC supply rejection was 2.4 dB better than the transistors' at ss_cold, 50 uA, against 0.3 dB at tt.
+The fit split V1's output conductance between the rails by its supply current, and at ss_cold the supply drove
+more current into V1 than that conductance could carry, because the bias reference's own supply sensitivity
+moves the first stage's currents too. The split was clipped and lost the rest. The first stage now has a supply
+current into V1 fitted on its own, and the share of a supply change that VPM does not follow. The difference fell
+to 0.19 dB (`signoff sim signoff/inulo.toml model --corner ss_cold --at iload=50u`).
+
+## A minus sign merged two wrdata vectors
+
+ngspice read `wrdata file v(vout) -i(vdd)` as one vector, the difference of the two, so the pass device's grid
+had four columns where the fit expected six. Each vector with a sign is now named by `let` before `wrdata`.
