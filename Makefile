@@ -7,7 +7,7 @@ CONFIG := signoff/inulo.toml
 CORNER ?= tt
 BENCH ?= main
 
-.PHONY: all rtl logic logic-report cells layout picture plots model flow test main bench signoff check clean
+.PHONY: all rtl logic logic-report cells layout picture plots model model-sweeps flow test main bench signoff check clean
 
 all: rtl
 
@@ -57,6 +57,11 @@ model:
 # controller through the stock OpenROAD flow to a routed block, timed at the slow and fast Liberty
 flow:
 	bash flow/run.sh
+
+# Verilog-A model's line and load sweeps over 32 codes, every corner, for the datasheet
+model-sweeps: build/cells/trim_dac.spice layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2 --out build/model/signoff
+	$(PYTHON) -m model.plots build/model/signoff/spec/model build/model/sweeps.csv doc
 
 test:
 	$(PYTHON) -m pytest -q tests/cases

@@ -117,8 +117,11 @@ from its schematic. The worst value over all corners is given.
 | Output error after a 10 or 100 us supply ramp with EN tied high (project row) | +-2.5 mV | -1.99 mV | -1.99 mV | ff_hot, 105 C, 10 us |
 | Offset latch decides 0.2 mV of either sign (project row) | 1 | 1 | 1 | every corner |
 | Controller bench failures and unknown outputs after reset | 0 | 0 | 0 | Icarus |
-| Model phase margin against the transistors | 5 deg | not built | not built | |
-| Controller through the OpenROAD flow | no violation, no negative slack | not built | not built | |
+| Model phase margin against the transistors, 50 and 200 uA | 5 deg | 2.3 deg | ff_hot, 200 uA |
+| Model DC loop gain against the transistors (project row) | 3 dB | 0.03 dB | ff_hot, 200 uA |
+| Model DC PSRR against the transistors (project row) | 3 dB | 0.19 dB | ss_cold, 50 uA |
+| Model trim step against the transistors (project row) | 5% | 2.4% | ss_cold |
+| Model trim range at the input, each side (project row) | 16 mV | 16.5 mV | ff_hot |
 
 The error after a supply ramp is each corner's error after an enable, since the ramp ends on the same code. The trim step at the input is 1.08 to 1.14 mV at tt over both temperatures
 (`signoff sim signoff/inulo.toml dac --corner tt`).
