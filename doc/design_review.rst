@@ -156,7 +156,8 @@ on the four drawn cells extracted, unless the row says otherwise.
      - ``supply_ok``: a level detector that holds the controller's reset until VDD is above about 1.5 V, joined
        with the bias reference's ``ok``; it draws 0.17 to 0.32 uA once released.
      - ``ramp`` bench at every corner and both temperatures, with 100 us and 10 us ramps; rows
-       ``ramp_calibrated`` and ``ramp_residual`` (project row, +-2.5 mV): -1.99 to +0.03 mV, each corner's figure after an enable.
+       ``ramp_calibrated`` and ``ramp_residual`` (project row, +-2.5 mV): -0.016 to +0.095 mV, each corner's
+       figure after an enable.
    * - D3
      - The whole-macro decks solved their operating point before the controller's reset reached the core, so VOUT
        started at 1.2 V with EN low; ``held_off_in_cal`` (52 mV at ss_cold) measured the bench's discharge.
@@ -171,7 +172,9 @@ on the four drawn cells extracted, unless the row says otherwise.
      - The controller holds its code with no clock. The ``main`` bench stops the clock at 111 us, about 10 us after
        ``rdy``, and reads the error and the current with the clock running and stopped.
      - ``main`` bench: ``vout_err_mv`` with the clock stopped (rows ``vout_error`` and ``vout_error_mismatch``),
-       ``vout_clocked_mv`` before it stops (project row ``vout_error_clocked``), ``iq_ua`` and ``iq_stopped_ua``.
+       ``vout_clocked_mv`` before it stops (project row ``vout_error_clocked``), ``iq_ua`` and ``iq_stopped_ua``
+       (27.28 and 27.26 uA at tt). The ``flow`` bench estimates the controller's own power at 1 MHz from the routed
+       netlist (1.69 uW), which the datasheet adds to the current.
    * - R12
      - A code found hot and run cold (or the reverse) carries the trim step's and the offset's drift, which the
        model cannot show because blocks carry no mismatch.
@@ -179,7 +182,21 @@ on the four drawn cells extracted, unless the row says otherwise.
      - None needed: the step is a resistor ratio (R3). The drift is carried in the datasheet's error budget.
      - ``drift`` bench: each sample's offset and step at -20 and 105 C from the nulling bench in one run, the code
        found at one end applied at the other; project rows ``trim_drift`` and ``trim_drift_reverse`` (+-10 mV, 20
-       samples).
+       samples): -1.87 to +2.10 mV and -1.54 to +1.50 mV at tt.
+   * - R11
+     - The transistors' ``pm_deg`` is the lower of two probes (at FB and in series with Cc), and the binding loop
+       changes with load. A single model module with FB, Cc and the load inside has nowhere for those probes.
+     - locked row unmeetable
+     - Modules with the cells' own ports (``model/*.va``), run by the same ``stab`` deck and the same crossing
+       reader; parameters from port-level AC and DC runs of each block at the corner.
+     - ``model`` bench: main and inner margins of model and transistors at 50 and 200 uA, every corner; row
+       ``model_pm_match``: the model reads 1.6 to 2.3 deg below the transistors.
+   * - R13
+     - Nothing held the model's DC behaviour, so its 32-code line and load sweeps could show no movement.
+     - misleading curves
+     - The model bench prints the model's DC loop gain, DC PSRR and trim step beside the ``stab``, ``psrr`` and
+       ``dac`` decks run on the transistors at the same corner and load, and each curve says which view it is.
+     - project rows ``model_loop_gain`` and ``model_psrr`` (3 dB) and ``model_trim_step`` (5%): at most 0.03 dB, 0.19 dB and 2.4%.
    * - Stretch
      - The 65 deg stretch phase margin was missed by 0.35 deg at ff_hot, 50 uA, 105 C on the schematic.
      - stretch row

@@ -185,7 +185,7 @@ def second_stage(folder, header, netlist, op, settings):
     return {
         "gm2": gm2, "tau2": tau2, "gmf": gmf, "i2": 0.8 * dc["s2_ivdd"], "inet": dc["s2_inet"],
         "vsg2": vdd - op["v1"], "vsgf": vdd - op["vpm"], "gdown": gtotal - gup, "gup": gup,
-        "vgq": op["vg"], "vdq": vdd, "cg": fit.positive("cg", node["c"] - cgdf), "rdmp": node["rd"],
+        "vgq": op["vg"], "vdq": vdd, "cg": fit.remainder("cg", node["c"], cgdf), "rdmp": node["rd"],
         "cdmp": node["cd"], "cin1": fit.positive("cin1", fit.capacitance(freqs, v1_admittance, 1e5)),
         "cinf": fit.positive("cinf", fit.capacitance(freqs, vpm_admittance, 1e5) - cgdf), "cgdf": cgdf,
     }

@@ -39,6 +39,18 @@ def positive(name, value):
     return float(value)
 
 
+def remainder(name, total, part, tolerance=0.1):
+    """What is left of a fitted total once a fitted part is taken out, at least zero.
+
+    A node with little capacitance of its own can come out slightly negative from the difference of two fits;
+    within the tolerance, as a share of the total, that is taken as zero, and beyond it the fit has failed.
+    """
+    left = total - part
+    if not (math.isfinite(left) and total > 0 and left >= -tolerance * total):
+        raise FitError(f"{name} came out {left:g} of {total:g}, beyond the fits' tolerance")
+    return max(float(left), 0.0)
+
+
 def capacitance(freqs, admittance, frequency):
     """Capacitance of an admittance's imaginary part at one frequency."""
     return at(freqs, admittance, frequency).imag / (2 * math.pi * frequency)

@@ -27,7 +27,7 @@ FIGURES = [
     ("Output noise density at 10 kHz", "noise", "density_10k_nv", "nV/rtHz", 1),
 ]
 CORNERS = ("tt", "ss_cold", "ff_hot")
-LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 
 def read_figures(path):
@@ -60,10 +60,15 @@ def collect(folder, bench, figure):
         raise FileNotFoundError(f"no runs of bench {bench} in {folder}")
     for run in sorted(os.listdir(path)):
         corner = corner_of(run)
-        log = os.path.join(path, run, "run.log")
-        if corner is None or not os.path.isfile(log):
+        # a deck's figures are in run.log, its post script's in post.log, a command's in command.log
+        logs = [os.path.join(path, run, name) for name in ("run.log", "post.log", "command.log")]
+        logs = [log for log in logs if os.path.isfile(log)]
+        if corner is None or not logs:
             continue
-        values = read_figures(log)
+        values = {}
+        for log in logs:
+            values.update(read_figures(log))
+        log = os.path.join(path, run)
         if figure not in values:
             raise ValueError(f"{log}: no figure {figure}")
         if not math.isfinite(values[figure]):

@@ -338,8 +338,8 @@ PLOTS = (
     ("main", "enable.png", enable_curves, draw_enable),
 )
 
-# Line and load regulation of the model across the codes joins PLOTS once the model's bench writes its sweeps.
-NOT_DRAWN = ("the model's line and load regulation across the codes: the model and its bench are not built yet",)
+# Line and load regulation of the model across the codes are drawn by make model-sweeps, from the model bench's runs.
+NOT_DRAWN = ("the model's line and load regulation across the codes, which make model-sweeps draws",)
 
 
 def allowed_output(folder):

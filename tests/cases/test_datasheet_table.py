@@ -45,3 +45,10 @@ def test_missing_figure_fails(tmp_path):
 def test_missing_bench_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         datasheet_table.collect(str(tmp_path), "dac", "dac_step_mv")
+
+
+def test_post_script_figures(tmp_path):
+    write_run(tmp_path, "stab", "tt", "loop_dc_db = 92.6\n")
+    (tmp_path / "stab" / "tt" / "post.log").write_text("pm_deg = 84.5\n")
+    found = datasheet_table.collect(str(tmp_path), "stab", "pm_deg")
+    assert found == {"tt": [("tt", 84.5)]}

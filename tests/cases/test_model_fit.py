@@ -141,3 +141,18 @@ def test_worst_code_either_sign_and_order():
     assert fit.worst_code({0: 0.3, 1: -0.1}) == (0, 0.3)
     with pytest.raises(fit.FitError):
         fit.worst_code({})
+
+
+def test_remainder_known_answer():
+    assert fit.remainder("cg", 100e-15, 40e-15) == pytest.approx(60e-15)
+
+
+def test_remainder_small_negative_is_zero():
+    assert fit.remainder("cg", 100e-15, 105e-15) == 0.0
+
+
+def test_remainder_beyond_tolerance_fails():
+    with pytest.raises(fit.FitError):
+        fit.remainder("cg", 100e-15, 150e-15)
+    with pytest.raises(fit.FitError):
+        fit.remainder("cg", float("nan"), 10e-15)

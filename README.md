@@ -95,9 +95,10 @@ from its schematic. The worst value over all corners is given.
 | Row | Limit | Schematic | Extracted | Worst at (extracted) |
 |---|---|---|---|---|
 | Output error after calibration, tt | +-10 mV | -0.001 mV | -0.001 mV | tt |
-| Output error after calibration, every corner | +-10 mV | -1.99 to -0.001 mV | -1.99 to -0.001 mV | ff_hot |
-| Output error after calibration, 20 mismatch samples | +-10 mV | -2.26 to 1.39 mV | -1.76 to 1.69 mV | tt sample 16 |
+| Output error after calibration, every corner | +-10 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
+| Output error after calibration, 20 mismatch samples | +-10 mV | -1.34 to 1.39 mV | -1.36 to 1.69 mV | tt sample 7 |
 | Output error before trim (code 15), 20 mismatch samples | printed | -10.33 to 14.48 mV | -16.09 to 15.58 mV | |
+| Output error with the clock still running (project row) | +-10 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
 | Enable to calibrated regulation | 100 us | 55.9 us | 56.1 us | ss_cold |
 | Quiescent current after calibration, tt | 35 uA | 27.3 uA | 27.3 uA | tt |
 | Phase margin, 50 to 200 uA | 50 deg | 68.5 deg | 69.1 deg | ff_hot, 50 uA, 105 C |
@@ -112,19 +113,28 @@ from its schematic. The worst value over all corners is given.
 | rdy after VOUT settles (project row) | 0 us | 35.6 us | 35.4 us | ss_cold |
 | VOUT from EN until cal falls (project row) | 0.1 V | 2.9 mV | 2.2 mV | tt |
 | Trim range at the input, each side (project row) | 16 mV | 16.2 mV | 16.2 mV | ff_hot, 105 C |
+| Non-monotonic steps of the trim over 32 codes (project row) | 0 | 0 | 0 | every corner |
+| Code found at -20 C run at 105 C, 20 samples (project row) | +-10 mV | -2.03 to 2.18 mV | -1.87 to 2.10 mV | tt sample 6 |
+| Code found at 105 C run at -20 C, 20 samples (project row) | +-10 mV | -1.83 to 1.18 mV | -1.54 to 1.50 mV | tt sample 5 |
 | VOUT while disabled at 200 uA (project row) | 0.1 V | 26 uV | 28 uV | ss_cold |
 | Second calibration's code against the first (project row) | 0 | 0 | 0 | every corner |
-| Output error after a 10 or 100 us supply ramp with EN tied high (project row) | +-2.5 mV | -1.99 mV | -1.99 mV | ff_hot, 105 C, 10 us |
+| Output error after a 10 or 100 us supply ramp with EN tied high (project row) | +-2.5 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
 | Offset latch decides 0.2 mV of either sign (project row) | 1 | 1 | 1 | every corner |
+| Model phase margin against the transistors, 50 and 200 uA | 5 deg | fit fails | 2.3 deg | ff_hot, 200 uA |
+| Model DC loop gain against the transistors (project row) | 3 dB | fit fails | 0.03 dB | ff_hot, 200 uA |
+| Model DC PSRR against the transistors (project row) | 3 dB | fit fails | 0.19 dB | ss_cold, 50 uA |
+| Model trim step against the transistors (project row) | 5% | fit fails | 2.4% | ss_cold, 50 uA |
+| Model trim range at the input, each side (project row) | 16 mV | fit fails | 16.5 mV | ff_hot, 200 uA |
 | Controller bench failures and unknown outputs after reset | 0 | 0 | 0 | Icarus |
-| Model phase margin against the transistors, 50 and 200 uA | 5 deg | 2.3 deg | ff_hot, 200 uA |
-| Model DC loop gain against the transistors (project row) | 3 dB | 0.03 dB | ff_hot, 200 uA |
-| Model DC PSRR against the transistors (project row) | 3 dB | 0.19 dB | ss_cold, 50 uA |
-| Model trim step against the transistors (project row) | 5% | 2.4% | ss_cold |
-| Model trim range at the input, each side (project row) | 16 mV | 16.5 mV | ff_hot |
+| Controller routing violations (OpenROAD flow) | 0 | 0 | 0 | sky130hd |
+| Controller worst setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 99.8 and 0.199 ns | 99.8 and 0.199 ns | |
 
-The error after a supply ramp is each corner's error after an enable, since the ramp ends on the same code. The trim step at the input is 1.08 to 1.14 mV at tt over both temperatures
-(`signoff sim signoff/inulo.toml dac --corner tt`).
+The error after a supply ramp is each corner's error after an enable, since the ramp ends on the same code. The
+model's parameters are fitted to the cells as sign-off simulates them, and on the all-schematic run the second
+stage's fit fails: the VG node's capacitance, without the extraction's wire load, comes out smaller than the
+feed-forward device's gate-drain capacitance fitted alone, so the model bench exits there and the Schematic column
+has no model figures. The datasheet, `doc/datasheet.md`, gives the typical and spread of every figure, the curves
+and the error budget.
 
 ## Sign-off
 
@@ -136,8 +146,18 @@ this repository. Only a last line of SIGNOFF PASS is signed off. It runs two con
 | `signoff/inulo.toml` | models | every bench of the macro at every corner, with the four drawn cells extracted, against the limits locked in `signoff/inulo.limits.toml`, and the planted circuit and logic faults |
 | `signoff/core.toml` | analog | DRC in KLayout and Magic, LVS in netgen, area and the extracted phase margin of the four drawn cells, against `signoff/core.limits.toml`, and the planted layout fault |
 
-The current verdict of both is SIGNOFF OPEN: everything that is not met or not built yet is listed, with its reason,
-in `signoff/pending`, which CI prints.
+`signoff run signoff/inulo.toml` ends SIGNOFF PASS. `signoff run signoff/core.toml` ends SIGNOFF OPEN, with its
+DRC, LVS, extraction, areas and layout fault passed and one item open, which `signoff/pending` lists with its reason
+and CI prints: the command judges the extracted phase margin only when every cell of the stability bench is drawn,
+and the pass device, bias reference and latch stay schematic. The same bench on the extracted core stands in, as
+row `phase_margin` of `signoff/inulo.toml`. The planted faults are these:
+
+| Fault | What it plants | Caught by |
+|---|---|---|
+| `no_damping` | Rdmp-Cdmp left out of `ea_stage2` | row `phase_margin` |
+| `narrow_rdac` | Rdac drawn 0.35 um wide in `bias_ref`, which halves the trim step | row `model_trim_span` on the model bench |
+| `cmp_sense` | the controller reads the latch's output with the wrong sense | the controller's testbench |
+| `cc_plates_turned` | Cc's plates turned round in the layout script | LVS of `miller_cap` |
 
 ## Running it
 
@@ -150,6 +170,9 @@ On a fresh machine, from the repository root:
 | `make layout` | writes the four drawn cells to `build/layout/CELL.gds` |
 | `make picture` | redraws `doc/layout.png` from them |
 | `make logic` | the controller's self-checking testbench in Icarus Verilog |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty (about 100 s) |
+| `make model-sweeps` | the Verilog-A model's line and load sweeps over all 32 codes at every corner, and their plots |
+| `make plots` | the datasheet's curves from the run folders of the last `signoff run signoff/inulo.toml` |
 | `make check` | the Python tests, then `signoff run` on both configurations, then the open items |
 
 `bash .ci/run` installs the packages first (`requirements.txt`, Debian's make and patch, and the klayout module when
@@ -163,10 +186,13 @@ On a fresh machine, from the repository root:
 | `layout/` | `core.py`, the klayout.db script that draws the four core cells, and `render.py`, which draws the picture |
 | `benches/` | ngspice decks, one figure family each, and `loopgain.py`, which reads the stability sweeps |
 | `rtl/` | the calibration controller, its co-simulation wrapper and its testbench |
-| `model/` | the small-signal model in Python (numpy, scipy, control) |
+| `model/` | the small-signal model in Python (numpy, scipy, control), and the Verilog-A model (`*.va`) with its fitting bench |
+| `flow/` | the controller's OpenROAD flow script, its constraints and its report reader |
+| `tools/` | the trim DAC's netlist writer, the datasheet's plot script and its table reader |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/cases/` | pytest cases for the model and the measurement scripts |
 | `tests/faults/` | the planted faults, each a patch that sign-off applies to a copy |
 | `doc/design_review.rst` | findings of the design reviews and the test that covers each |
+| `doc/datasheet.md` | the datasheet, with its curves in `doc/*.png` |
 | `doc/layout.png` | the four drawn cells |
 | `docs/design-notes.md` | failures met during the design, with cause and fix |

@@ -299,3 +299,14 @@ to 0.19 dB (`signoff sim signoff/inulo.toml model --corner ss_cold --at iload=50
 
 ngspice read `wrdata file v(vout) -i(vdd)` as one vector, the difference of the two, so the pass device's grid
 had four columns where the fit expected six. Each vector with a sign is now named by `let` before `wrdata`.
+
+## Model fit on the all-schematic run
+
+On `signoff run signoff/inulo.toml -D layout=`, which simulates every cell from its schematic, the model bench exits
+at every corner: the second stage's node capacitance at VG comes out 12 to 18 fF while the feed-forward device's
+gate-drain capacitance, fitted on its own, comes out larger, so the remainder `cg` is negative (-5 to -15 fF). The
+drawn schematics carry no wire estimates any more, and the two fits do not share a frequency band. The fit now
+takes a remainder within 10% of its total as zero, which does not cover this case, so it still fails there, as it
+must. On the run of record, with the drawn cells extracted, every model row is met. The Schematic column of the
+README therefore has no model figures. Fitting the node and the gate-drain capacitance in one band is the next
+thing to try.

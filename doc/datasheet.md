@@ -1,0 +1,172 @@
+# Inulo datasheet
+
+Inulo is a 1.2 V low-dropout regulator hard macro on SKY130 for an always-on domain. It runs from a 1.62 to 1.98 V
+supply and a 0.6 V reference, delivers 50 to 200 uA into 300 pF of decoupling, and trims its own error-amplifier
+offset with a 5-bit successive-approximation search each time you enable it, so it needs no fuse trim. After
+calibration the calibration clock can stop, and the macro draws about 27 uA at the typical corner.
+
+The loop is a three-stage single-Miller multiloop design after "An Analog Integrated Multiloop LDO: From Analysis to
+Design", section 3.1: a folded-cascode first stage, a push-pull second stage with a feed-forward transconductor, and
+a pfet_01v8 pass device, with one 8 pF Miller capacitor from VOUT to the first stage's output and a series RC from
+the pass gate to VDD that damps the inner loop.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdd` | supply | 1.62 to 1.98 V |
+| `vss` | supply | ground |
+| `vout` | output | 1.200 V, 50 to 200 uA, 300 pF of external decoupling |
+| `vref` | input | 0.6 V reference, gate load only |
+| `en` | input | CMOS level on vdd; low holds the output off and resets the controller |
+| `clk` | input | 1 MHz calibration clock; it may stop once `rdy` is high |
+| `rdy` | output | high 40 cycles after calibration ends, once VOUT is in regulation |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -20 | 27 | 105 | C |
+| Load current | 50 | | 200 | uA |
+| Output decoupling | | 300 | | pF |
+| Reference | | 0.600 | | V |
+| Calibration clock | | 1 | | MHz |
+
+The three sign-off corners are tt (typical models, 1.80 V, 27 C), ss_cold (slow models with high resistors and
+capacitors, 1.62 V, -20 C) and ff_hot (fast models with low ones, 1.98 V, 105 C). Benches marked with a temperature
+run at -20 and 105 C at each corner.
+
+## Enable and calibration
+
+![Enable at tt](enable.png)
+
+Hold EN low to keep the output off. While EN is low, or until the bias reference and the supply detector both report
+ok, the controller is held in reset with `cal` high: the pass device is off, the Miller capacitor is open with its
+inner plate at VT, and the amplifier's input is shorted to VREF. After release the controller waits 32 clock cycles
+for the bias, then decides the five trim bits MSB first, three cycles each: the bit is set with V1 clamped to VT, V1
+is released, and the latch is strobed. `cal` then falls, VOUT soft-starts at the first stage's current into Cc, and
+`rdy` rises 40 cycles later, once VOUT has settled. Reset release to `rdy` is 88 cycles, about 90 us at 1 MHz.
+
+Once `rdy` is high you can stop the clock. The code is held in the controller's registers until EN falls, and the
+output error and the current are the same with the clock running or stopped (table below). If you tie EN to VDD,
+the supply detector holds the reset until VDD is above about 1.5 V, so the search never runs on a rising supply.
+
+## Electrical characteristics
+
+VDD, temperature and models as at the corners above, 50 uA load and 300 pF unless stated. Least and Greatest
+are over the three corners and, for benches that sweep it, both temperatures; Typical is the tt corner (two values
+where the bench runs tt at -20 and 105 C). The figures are from `signoff run signoff/inulo.toml`, which simulates
+the amplifier, the trim DAC and the Miller capacitor from their extracted layout (view: extracted) and the other
+cells from their schematics. The table is printed by `python3 tools/datasheet_table.py` from that run's folders.
+
+| Parameter | Unit | Least | Typical (tt) | Greatest | Runs |
+|---|---|---|---|---|---|
+| Output error after calibration | mV | -0.016 | -0.001 | 0.095 | main, 3 |
+| Output error before trim (code 15) | mV | -0.016 | -0.001 | 0.095 | main, 3 |
+| Enable to calibrated regulation | us | 53.06 | 54.01 | 56.1 | main, 3 |
+| Quiescent current, clock running (50 uA load excluded) | uA | 23.82 | 27.28 | 37.56 | main, 3 |
+| Quiescent current, clock stopped | uA | 23.81 | 27.26 | 37.55 | main, 3 |
+| Phase margin, 50 to 200 uA | deg | 69.08 | 78.43 to 108.8 | 110.6 | stab, 18 |
+| Unity-gain frequency, main loop | kHz | 470.9 | 704.5 to 872.2 | 1240 | stab, 18 |
+| DC loop gain | dB | 90.29 | 92.81 to 92.86 | 95.39 | stab, 18 |
+| DC PSRR at 200 uA | dB | 71.46 | 74.98 to 86.28 | 86.41 | psrr, 6 |
+| PSRR at 100 kHz, 200 uA | dB | 11.03 | 13.38 to 13.5 | 15.98 | psrr, 6 |
+| Undershoot, 50 to 100 uA in 1 us | mV | 2.86 | 3.29 to 4.788 | 5.395 | step, 6 |
+| Dropout at 200 uA | mV | 118.7 | 125.7 to 173.6 | 188.6 | dropout, 6 |
+| Bias start-up | us | 2.036 | 2.749 to 2.967 | 3.857 | startup, 6 |
+| Trim step at the input | mV | 1.045 | 1.075 to 1.144 | 1.184 | dac, 6 |
+| Trim range at the input, each side | mV | 16.2 | 16.67 to 17.73 | 18.35 | dac, 6 |
+| Supply level that releases the reset | V | 1.496 | 1.503 to 1.667 | 1.667 | ramp, 15 |
+| Output noise, 10 Hz to 1 MHz, 200 uA | uVrms | 234.8 | 242.0 | 243.9 | noise, 3 |
+| Output noise density at 1 kHz | nV/rtHz | 641 | 703 | 748 | noise, 3 |
+| Output noise density at 10 kHz | nV/rtHz | 273 | 294 | 310 | noise, 3 |
+
+The noise rows are from `signoff sim signoff/inulo.toml noise --corner CORNER` (extracted core), the same deck run
+at each corner. The quiescent current is bounded by the specification at the typical corner only; at ff_hot, 1.98 V
+and 105 C it reaches 37.6 uA. The error after calibration of the nominal part is its residual at the code found,
+and the spread of real parts is the mismatch row below.
+
+| Parameter | Value | Run and view |
+|---|---|---|
+| Output error after calibration, 20 mismatch samples at tt | -1.36 to +1.69 mV | `signoff run`, main, extracted |
+| Output error before trim (code 15), 20 mismatch samples at tt | -16.09 to +15.58 mV | `signoff run`, main, extracted |
+| Phase margin, worst | 69.1 deg at ff_hot, 50 uA, 105 C | `signoff run`, stab, extracted |
+| Output error after a 10 or 100 us supply ramp, EN tied to VDD | -0.016 to +0.095 mV | `signoff run`, ramp, extracted |
+| Supply detector current once released | 0.17 to 0.32 uA | `signoff run`, ramp, schematic cell |
+| VOUT while disabled, 200 uA load | 28 uV at most | `signoff run`, enable, extracted |
+| Miller switch resistance in the loop at 10 MHz | 3.80 kOhm at most (ss_cold, 50 uA, -20 C) | `signoff run`, stab, extracted |
+| Line regulation over all 32 codes, 1.62 to 1.98 V | 0.27 mV/V at most (ff_hot) | `signoff run`, model bench, model |
+| Load regulation over all 32 codes, 50 to 200 uA | -0.32 mV/mA at most (ff_hot) | `signoff run`, model bench, model |
+| Model phase margin against the transistors | 1.6 to 2.3 deg lower | `signoff run`, model bench, model and extracted |
+| Controller, routed at 1 MHz (sky130hd) | 132 cells, 1421 um2, no routing violation, setup slack 99.8 ns, hold slack 0.199 ns at the slow and fast Liberty with a 5% derate | `signoff run`, flow |
+
+## Error budget
+
+The output error after calibration has these parts. The trim leaves at most half a step at the input, which is
+about +-1.1 mV at VOUT. The comparator's own error comes next, and behind the preamplifier it is small against the
+step. Mismatch of the amplifier, the DAC and the latch spreads the result over the samples. A code found at one end
+of the temperature range and used at the other carries the drift of the offset and of the step.
+
+| Part | Figure at VOUT | Run and view |
+|---|---|---|
+| Residual of the search, half a step | +-1.1 mV at most (1.05 to 1.18 mV steps at the input) | `signoff run`, dac and trim, extracted |
+| Spread after calibration, 20 mismatch samples at tt | -1.36 to +1.69 mV | `signoff run`, main, extracted |
+| Code found at -20 C, run at 105 C, 20 samples | -1.87 to +2.10 mV | `signoff run`, drift, extracted |
+| Code found at 105 C, run at -20 C, 20 samples | -1.54 to +1.50 mV | `signoff run`, drift, extracted |
+| Line regulation, 1.62 to 1.98 V | 0.1 mV at most | `signoff run`, model bench, model |
+| Load regulation, 50 to 200 uA | 0.05 mV at most | `signoff run`, model bench, model |
+
+The reference's own error is outside the macro and not in this table. The sum of the worst parts stays well inside
+the specification's +-10 mV.
+
+## Curves
+
+![Loop gain](loop_gain.png)
+
+![PSRR](psrr.png)
+
+![Trim transfer](trim_transfer.png)
+
+![Line regulation over the codes, model](model_line.png)
+
+![Load regulation over the codes, model](model_load.png)
+
+The loop gain, PSRR, trim transfer and enable curves are written by `make plots` from the run folders of
+`signoff run signoff/inulo.toml` (extracted core). The line and load regulation over all 32 codes are from the
+Verilog-A model (`make model-sweeps`), whose parameters are fitted to block simulations of the extracted core at
+each corner. At code 15 the model's load regulation agrees with the transistors' within 20% at every corner, and its line
+regulation at tt and ff_hot. At ss_cold the model reads the line regulation up to 1.8 times the transistors'
+(0.102 against 0.056 mV/V at 200 uA), because its supply terms are fitted as slopes at 1.62 V, so that curve is
+pessimistic.
+
+## Layout and area
+
+![Drawn cells](layout.png)
+
+| Cell | Area | View |
+|---|---|---|
+| `ea_stage1` | 1048 um2 | drawn |
+| `trim_dac` | 3577 um2 | drawn |
+| `ea_stage2` | 4544 um2 | drawn |
+| `miller_cap` | 5015 um2 | drawn |
+| controller (`inulo_ctrl`) | 1421 um2 | routed by `make flow` |
+
+The areas are from `signoff run signoff/core.toml`. The drawn cells add about 10.9 fF at V1 and 9.1 fF at VG
+after extraction.
+
+The pass device, the divider, the bias reference, the supply detector, the latch and the I/O buffers are not drawn
+yet, so the macro's total area is not known. Their figures in this datasheet are from their schematics, with junction
+areas and estimated wire loads.
+
+## What is not checked
+
+- Noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are
+  an estimate from `.noise` on the regulator linearised at its running point, with the clock stopped. The noise of
+  the reference is not included.
+- The controller's current. The controller runs as RTL in the co-simulation and draws nothing in ngspice. Its
+  current at 1 MHz is an estimate from the routed netlist's power report (`make flow`): 1.69 uW at the typical Liberty, 1.8 V and 25 C, with 0.1 transitions per cycle on each input, about 0.94 uA from VDD. It flows only
+  while the clock runs.
+- The schematic cells. Until they are drawn, the pass device, divider, bias reference, supply detector, latch and
+  I/O buffers are simulated from their schematics.
+- The PSRR stretch goal of 25 dB at 100 kHz is missed (11 dB at ss_cold).
