@@ -90,14 +90,18 @@ def runs(folder, corners):
                                           number(run[1].get("iload", "0"))))
 
 
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise DataError(f"{path}: {error.strerror}") from error
+
+
 def run_conditions(path):
     """Corner line and load of a run, from the head of its deck."""
     deck = os.path.join(path, "run.sp")
-    try:
-        with open(deck) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise DataError(f"{deck}: {error.strerror}") from error
+    text = read_text(deck)
     head = re.match(r"\* run at (.+)\n", text)
     loads = re.findall(r"^\.param iload=(\S+)$", text, re.MULTILINE)
     if not head or not loads:
@@ -110,11 +114,7 @@ def view(paths):
     views = set()
     for path in paths:
         cells = os.path.join(path, "cells.spice")
-        try:
-            with open(cells) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise DataError(f"{cells}: {error.strerror}") from error
+        text = read_text(cells)
         if ".subckt" not in text:
             raise DataError(f"{cells}: no subcircuit")
         views.add("extracted core" if "extracted by Magic" in text else "schematic")
