@@ -82,7 +82,8 @@ cells from their schematics. The table is printed by `python3 tools/datasheet_ta
 | Output noise density at 1 kHz | nV/rtHz | 641 | 703 | 748 | noise, 3 |
 | Output noise density at 10 kHz | nV/rtHz | 273 | 294 | 310 | noise, 3 |
 
-The noise rows are the stretch row `output_noise` of the same run and its spot densities (`noise` bench, no limit). The quiescent current is bounded by the specification at the typical corner only; at ff_hot, 1.98 V
+The noise rows are the stretch row `output_noise` of the same run and its spot densities (`noise` bench, no
+limit). The quiescent current is bounded by the specification at the typical corner only, and at ff_hot, 1.98 V
 and 105 C it reaches 37.6 uA. The error after calibration of the nominal part is its residual at the code found,
 and the spread of real parts is the mismatch row below.
 
