@@ -26,6 +26,18 @@ def complex_sweep(folder, name):
     return fit.sweep(freqs, values)
 
 
+def complex_sweeps(folder, *names):
+    """Sweeps of one run, which must share one frequency grid, and that grid."""
+    freqs, first = complex_sweep(folder, names[0])
+    values = [first]
+    for name in names[1:]:
+        other, value = complex_sweep(folder, name)
+        if other.shape != freqs.shape or not np.allclose(other, freqs, rtol=1e-9, atol=0):
+            raise fit.FitError(f"{name}: its frequencies differ from those of {names[0]}")
+        values.append(value)
+    return freqs, values
+
+
 def echo(names):
     lines = []
     for name, expression in names.items():
@@ -70,14 +82,9 @@ def first_stage(folder, header, netlist, op, settings):
     ]
     log = spice.run(folder, "first_stage", lines)
     dc = spice.figures(log, ["s1_iv1", "s1_vpm", "s1_folda"])
-    freqs, transfer = complex_sweep(folder, "s1_fb_v1.txt")
-    _, vpm = complex_sweep(folder, "s1_fb_vpm.txt")
-    _, input_admittance = complex_sweep(folder, "s1_fb_in.txt")
-    _, v1_admittance = complex_sweep(folder, "s1_v1.txt")
-    _, fold_impedance = complex_sweep(folder, "s1_fa.txt")
-    _, fold_to_v1 = complex_sweep(folder, "s1_fa_v1.txt")
-    _, supply_to_v1 = complex_sweep(folder, "s1_vdd_v1.txt")
-    _, supply_to_vpm = complex_sweep(folder, "s1_vdd_vpm.txt")
+    freqs, sweeps = complex_sweeps(folder, "s1_fb_v1.txt", "s1_fb_vpm.txt", "s1_fb_in.txt", "s1_v1.txt", "s1_fa.txt",
+                                   "s1_fa_v1.txt", "s1_vdd_v1.txt", "s1_vdd_vpm.txt")
+    transfer, vpm, input_admittance, v1_admittance, fold_impedance, fold_to_v1, supply_to_v1, supply_to_vpm = sweeps
 
     gm1 = fit.positive("gm1", fit.at(freqs, transfer, 100).real)
     gmm = fit.positive("gmm", 0.5 * gm1 / -fit.at(freqs, vpm, 100).real)
@@ -166,12 +173,9 @@ def second_stage(folder, header, netlist, op, settings):
     ]
     log = spice.run(folder, "second_stage", lines)
     dc = spice.figures(log, ["s2_inet", "s2_ivdd"])
-    freqs, forward = complex_sweep(folder, "s2_v1_vg.txt")
-    _, v1_admittance = complex_sweep(folder, "s2_v1_in.txt")
-    _, feedforward = complex_sweep(folder, "s2_vpm_vg.txt")
-    _, vpm_admittance = complex_sweep(folder, "s2_vpm_in.txt")
-    _, vg_admittance = complex_sweep(folder, "s2_vg.txt")
-    _, supply = complex_sweep(folder, "s2_vdd_vg.txt")
+    freqs, sweeps = complex_sweeps(folder, "s2_v1_vg.txt", "s2_v1_in.txt", "s2_vpm_vg.txt", "s2_vpm_in.txt",
+                                   "s2_vg.txt", "s2_vdd_vg.txt")
+    forward, v1_admittance, feedforward, vpm_admittance, vg_admittance, supply = sweeps
 
     gm2 = fit.positive("gm2", fit.at(freqs, forward, 100).real)
     tau2 = fit.single_pole(freqs, forward, gm2)
@@ -205,8 +209,7 @@ def miller(folder, header, netlist, op, settings):
         ".endc", spice.parameters(settings),
     ]
     spice.run(folder, "miller", lines)
-    freqs, through = complex_sweep(folder, "cc_through.txt")
-    _, admittance = complex_sweep(folder, "cc_in.txt")
+    freqs, (through, admittance) = complex_sweeps(folder, "cc_through.txt", "cc_in.txt")
     rsw, cc = fit.series_rc(freqs, through, 1e3, 1e7)
     cpar = max(fit.capacitance(freqs, admittance - through, 1e3), 0.0)
     return {"cc": cc, "rsw": rsw, "cpar": cpar}
@@ -235,11 +238,9 @@ def pass_divider(folder, header, netlist, op, settings):
         ".endc", spice.parameters(settings),
     ]
     spice.run(folder, "pass_divider", lines)
-    freqs, gate = complex_sweep(folder, "pass_vg_in.txt")
-    _, gate_to_out = complex_sweep(folder, "pass_vg_out.txt")
-    _, out_admittance = complex_sweep(folder, "pass_vout_in.txt")
-    _, out_to_fb = complex_sweep(folder, "pass_vout_fb.txt")
-    _, fb_admittance = complex_sweep(folder, "pass_fb_in.txt")
+    freqs, sweeps = complex_sweeps(folder, "pass_vg_in.txt", "pass_vg_out.txt", "pass_vout_in.txt",
+                                   "pass_vout_fb.txt", "pass_fb_in.txt")
+    gate, gate_to_out, out_admittance, out_to_fb, fb_admittance = sweeps
     cgd = fit.positive("cgd", fit.capacitance(freqs, gate_to_out, 1e6))
     cgs = fit.positive("cgs", fit.capacitance(freqs, gate, 1e6) - cgd)
     r1 = 1 / fit.positive("1/r1", fit.at(freqs, out_to_fb, 100).real)

@@ -156,3 +156,27 @@ def test_remainder_beyond_tolerance_fails():
         fit.remainder("cg", 100e-15, 150e-15)
     with pytest.raises(fit.FitError):
         fit.remainder("cg", float("nan"), 10e-15)
+
+
+def write_sweep(path, freqs, values):
+    path.write_text("".join(f"{f:.10e} {v.real:.10e} {v.imag:.10e}\n" for f, v in zip(freqs, values)))
+
+
+def test_sweeps_share_one_grid(tmp_path):
+    from model import blocks
+    write_sweep(tmp_path / "a.txt", FREQS, 1 / S)
+    write_sweep(tmp_path / "b.txt", FREQS, 2 * S)
+    freqs, (first, second) = blocks.complex_sweeps(str(tmp_path), "a.txt", "b.txt")
+    assert np.allclose(freqs, FREQS)
+    assert np.allclose(second / S, 2)
+    assert np.allclose(first * S, 1)
+
+
+def test_sweeps_on_different_grids_fail(tmp_path):
+    from model import blocks
+    write_sweep(tmp_path / "a.txt", FREQS, 1 / S)
+    write_sweep(tmp_path / "b.txt", FREQS * 1.01, 1 / S)
+    with pytest.raises(fit.FitError):
+        blocks.complex_sweeps(str(tmp_path), "a.txt", "b.txt")
+    with pytest.raises(fit.FitError):
+        blocks.complex_sweeps(str(tmp_path), "b.txt", "a.txt")
