@@ -18,7 +18,8 @@ cref vref 0 1p
 
 .control
 * The loop is linearised at its regulating point with the calibration clock stopped, so this is the
-* noise of the running regulator. The 0.6 V source is ideal, so the reference's own noise is left out, and its 10 kOhm source resistance is in.
+* noise of the running regulator. The 0.6 V source is ideal, so the reference's own noise is left out,
+* and its 10 kOhm source resistance is in.
 noise v(vout) vrefs dec 20 10 1meg
 
 * spot densities at 1 and 10 kHz, points 40 and 60 of the sweep
