@@ -38,9 +38,9 @@ build/cells/trim_dac.spice: tools/gen_trim_dac.py
 	mkdir -p build/cells
 	$(PYTHON) tools/gen_trim_dac.py $@
 
-# drawn core: ea_stage1, trim_dac, ea_stage2 and miller_cap in build/layout
+# drawn cells in build/layout
 layout:
-	$(PYTHON_EXE) layout/core.py build/layout
+	$(PYTHON_EXE) layout/draw.py build/layout
 
 # the README's picture of the four cells
 picture: layout
@@ -67,10 +67,10 @@ test:
 	$(PYTHON) -m pytest -q tests/cases
 
 # one bench at one corner, while designing: make bench BENCH=stab CORNER=ss_cold
-main: rtl
+main: rtl layout
 	signoff sim $(CONFIG) main --corner $(CORNER) --samples 0
 
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 signoff: rtl build/cells/trim_dac.spice layout
