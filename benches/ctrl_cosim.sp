@@ -18,7 +18,7 @@ Vok ok_source 0 pwl(0 0 8u 0 8.002u {vdd})
 Rok ok_source ok 1k
 
 * Controller
-Xlogic vdd 0 en clk ok cmpa cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b rdy inulo_logic
+Xlogic vdd 0 en clk ok ok cmpa cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b rdy inulo_logic
 
 * Output loads
 Ccal cal 0 50f

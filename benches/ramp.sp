@@ -3,6 +3,7 @@
 .options reltol=1e-4
 .param iload=50u
 .param tramp=100u
+.param t_end={tramp + 160u}
 .include $ROOT/cells/inulo_core.spice
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice
@@ -28,17 +29,21 @@ rclk clko clk 1k
 vmon vdd vddmon 0
 xmon vddmon 0 vref vddmon okmon supply_ok
 
+.tran 20n {t_end} 0 20n
+
 .control
 save v(vout) v(vdd) v(xdut.cal) v(rdy) v(xdut.xcore.xsupply.good) v(xdut.ok) i(vmon)
-tran 20n 260u 0 20n
+run
+let t_last = time[length(time)-1]
+let settled_from = t_last - 15e-6
 meas tran t_cal when v(xdut.cal)=0.9 fall=1
 meas tran t_good when v(xdut.xcore.xsupply.good)=0.75 rise=1
 meas tran vdd_good find v(vdd) at=t_good
 meas tran t_ok when v(xdut.ok)=0.75 rise=1
 meas tran vdd_ok find v(vdd) at=t_ok
 meas tran vout_cal_max max v(vout) from=0 to=t_cal
-meas tran vout_end avg v(vout) from=245u to=260u
-meas tran imon avg i(vmon) from=245u to=260u
+meas tran vout_end avg v(vout) from=$&settled_from to=$&t_last
+meas tran imon avg i(vmon) from=$&settled_from to=$&t_last
 let ramp_t_cal_us = t_cal*1e6
 let ramp_vout_err_mv = (vout_end - 1.2)*1000
 let supply_ok_release_v = vdd_good

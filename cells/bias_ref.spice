@@ -6,16 +6,25 @@ XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic, long L against leakage
 
 * beta multiplier, PMOS-lvt pair as in the first stage
-XM1 drain1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 6 nA/sq, near weak inversion
+XM1a drain1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 6 nA/sq, near weak inversion, drawn as two w=20 fingers
+XM1b drain1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XM1
 XMc1 gate cascode drain1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; low-voltage cascode, XM1 at the same Vsd as XMb1
-XM2a drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; K=8 unit, well tied to its source so gm x Rb = ln K
-XM2b drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; K=8 unit
-XM2c drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; K=8 unit
-XM2d drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; K=8 unit
-XM2e drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; K=8 unit
-XM2f drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; K=8 unit
-XM2g drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; K=8 unit
-XM2h drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; K=8 unit
+XM2a1 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; K=8 unit, well tied to its source so gm x Rb = ln K, two w=20 fingers as XM1
+XM2a2 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XM2a
+XM2b1 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; K=8 unit
+XM2b2 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XM2b
+XM2c1 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; K=8 unit
+XM2c2 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XM2c
+XM2d1 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; K=8 unit
+XM2d2 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XM2d
+XM2e1 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; K=8 unit
+XM2e2 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XM2e
+XM2f1 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; K=8 unit
+XM2f2 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XM2f
+XM2g1 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; K=8 unit
+XM2g2 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XM2g
+XM2h1 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; K=8 unit
+XM2h2 drain2 gate degenerated degenerated sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XM2h
 XMc2 core cascode drain2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; holds the Vsd of XM2 against the supply
 XM3 core core vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong inversion, L=8 for matching
 XM4 gate core vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 with XM3
@@ -34,12 +43,17 @@ XRb8 rb7 degenerated vss sky130_fd_pr__res_high_po w=0.69 l=105 ; unit segment
 XMcd cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrow, Vsg 0.3 V above the cascodes
 XMcs cascode core vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; XM3/5, 50 nA
 
-* first-stage bias, four units of XM1
-XMb1 drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; copy of XM1
-XMb2 drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; copy of XM1
-XMb3 drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; copy of XM1
-XMb4 drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; copy of XM1
-XMcb ib1 cascode drainb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; cascode for supply rejection
+* first-stage bias, four copies of XM1
+XMb1a drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of XM1
+XMb1b drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XMb1
+XMb2a drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of XM1
+XMb2b drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XMb2
+XMb3a drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of XM1
+XMb3b drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XMb3
+XMb4a drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of XM1
+XMb4b drainb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; second finger of XMb4
+XMcba ib1 cascode drainb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode for supply rejection, drawn as two w=10 fingers
+XMcbb ib1 cascode drainb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; second finger of XMcb
 
 * enable gating
 XMoffp gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; lifts the PMOS gates while disabled
@@ -119,16 +133,5 @@ XRd27 rd26 rd27 vss sky130_fd_pr__res_high_po w=0.69 l=105 ; unit segment
 XRd28 rd27 rd28 vss sky130_fd_pr__res_high_po w=0.69 l=105 ; unit segment
 XRd29 rd28 rd29 vss sky130_fd_pr__res_high_po w=0.69 l=105 ; unit segment
 XRd30 rd29 vss vss sky130_fd_pr__res_high_po w=0.69 l=105 ; unit segment
-
-* wire estimates
-Cw_gate gate vss 20f
-Cw_core core vss 10f
-Cw_sense sense vss 2f
-Cw_started started vss 1f
-Cw_kick kick vss 2f
-Cw_drive drive vss 3f
-Cw_x vix vss 5f
-Cw_ib1 ib1 vss 5f
-Cw_iu iu vss 5f
 
 .ends bias_ref

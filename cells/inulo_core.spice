@@ -1,5 +1,5 @@
 * Inulo analog core
-.subckt inulo_core vdd vss vout vref en cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b cmpa ok
+.subckt inulo_core vdd vss vout vref en cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b cmpa ok bias_ok
 
 * bias and trim
 xbias vdd vss en vref ib1 iu bias_ok vix vix bias_ref

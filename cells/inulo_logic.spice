@@ -1,9 +1,10 @@
 * Inulo logic with I/O cells
-.subckt inulo_logic vdd vss en clk ok cmpa cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b rdy
+.subckt inulo_logic vdd vss en clk bias_ok ok cmpa cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b rdy
 
 * Input buffers
 Xen_in vdd vss en en_buf io_buf
 Xclk_in vdd vss clk clk_buf io_buf
+Xbias_in vdd vss bias_ok bias_buf io_buf
 Xok_in vdd vss ok ok_buf io_buf
 Xcmp_in vdd vss cmpa cmp_buf io_buf
 
@@ -12,13 +13,14 @@ Xcmp_in vdd vss cmpa cmp_buf io_buf
 * rising edge in the controller.
 Aclk_to [clk_buf] [clk_digital] to_logic
 Aen_to [en_buf] [en_digital] to_logic
+Abias_to [bias_buf] [bias_digital] to_logic
 Aok_to [ok_buf] [ok_digital] to_logic
 Acmp_to [cmp_buf] [cmp_digital] to_logic
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 
 * Controller
 * The pins are listed in the order of the wrapper's vectors, most significant bit first.
-Acontroller [clk_digital en_digital ok_digital cmp_digital]
+Acontroller [clk_digital en_digital bias_digital ok_digital cmp_digital]
 + [cal_digital clamp_digital strobe_digital d4_digital d3_digital d2_digital d1_digital d0_digital rdy_digital]
 + controller_model
 .model controller_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/inulo_ctrl_cosim.vvp"] delay=100p

@@ -24,3 +24,9 @@ set_output_delay -clock clk -min 0 [all_outputs]
 set_input_delay -clock clk 0 [get_ports {en bias_ok}]
 set_max_delay 100 -ignore_clock_latency -from [get_ports {en bias_ok}]
 set_false_path -hold -from [get_ports {en bias_ok}]
+
+# Supply level
+# supply_ok reaches a two-stage synchroniser, so it keeps a bound on delay and no hold check.
+set_input_delay -clock clk 0 [get_ports supply_ok]
+set_max_delay 100 -ignore_clock_latency -from [get_ports supply_ok]
+set_false_path -hold -from [get_ports supply_ok]

@@ -97,7 +97,7 @@ def sweep_deck(code_lines, codes):
     lines = [
         f".include {ROOT / 'cells' / 'inulo_core.spice'}",
         ".param code=0",
-        "xcore vdd 0 vout vref en cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b cmpa ok inulo_core",
+        "xcore vdd 0 vout vref en cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b cmpa ok bias_ok inulo_core",
         "ren en vdd 1k", "rcal cal 0 1k", "rcalb calb vdd 1k", "rclamp clamp 0 1k", "rclampb clampb vdd 1k",
         "rstrobe strobe 0 1k",
         "iload vout 0 {iload}", "vdd vdd 0 {vdd}", "vref vref 0 0.6",

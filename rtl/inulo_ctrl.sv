@@ -5,6 +5,7 @@ module inulo_ctrl (
     input  logic       clk,
     input  logic       en,
     input  logic       bias_ok,
+    input  logic       supply_ok,
     input  logic       cmp,
     output logic       cal,
     output logic       clamp,
@@ -14,7 +15,7 @@ module inulo_ctrl (
 );
 
   localparam int WaitCycles = 32;
-  localparam int SettleCycles = 40;
+  localparam int SettleCycles = 16;
 
   typedef enum logic [2:0] {
     BiasWait,
@@ -28,14 +29,17 @@ module inulo_ctrl (
 
   logic       run;
   logic [1:0] release_sync;
+  logic [1:0] supply_sync;
   logic       rst_n;
+  logic       supply_good;
   phase_t     phase;
   logic [5:0] count;
   logic [2:0] bit_index;
 
   // Reset synchronizer
-  // A supply ramp with EN tied high reaches here as bias_ok, so either input asserts reset at once
-  // and only a clock edge releases it.
+  // Only EN and the bias reference reset the controller, so a supply dip that leaves the bias running keeps
+  // the code once rdy is high, with no clock needed. A power cycle takes the bias down with it, which resets
+  // every register whatever state it powered up in.
   assign run = en & bias_ok;
 
   always_ff @(posedge clk or negedge run) begin
@@ -44,6 +48,15 @@ module inulo_ctrl (
   end
 
   assign rst_n = release_sync[1];
+
+  // Supply level synchronizer
+  // Reset with the release, so a supply already good starts the search on the same edge as before.
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) supply_sync <= 2'b00;
+    else supply_sync <= {supply_sync[0], supply_ok};
+  end
+
+  assign supply_good = supply_sync[1];
 
   // Sequence
   always_ff @(posedge clk or negedge rst_n) begin
@@ -56,6 +69,15 @@ module inulo_ctrl (
       strobe    <= 1'b0;
       code      <= '0;
       rdy       <= 1'b0;
+    end else if (!supply_good && phase != Done) begin
+      // restart the search while the supply is low
+      phase     <= BiasWait;
+      count     <= '0;
+      bit_index <= 3'd4;
+      cal       <= 1'b1;
+      clamp     <= 1'b1;
+      strobe    <= 1'b0;
+      code      <= '0;
     end else begin
       case (phase)
         BiasWait: begin

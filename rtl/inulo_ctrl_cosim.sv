@@ -4,13 +4,14 @@
 // d_cosim gives the first pin of its list to the most significant bit of a vector, so each vector
 // is split in the order of the instance's pin list.
 module inulo_ctrl_cosim (
-    input  wire [3:0] pins_in,
+    input  wire [4:0] pins_in,
     output wire [8:0] pins_out
 );
 
   wire       clk;
   wire       en;
   wire       bias_ok;
+  wire       supply_ok;
   wire       cmp;
   wire       cal;
   wire       clamp;
@@ -18,7 +19,7 @@ module inulo_ctrl_cosim (
   wire [4:0] code;
   wire       rdy;
 
-  assign {clk, en, bias_ok, cmp} = pins_in;
+  assign {clk, en, bias_ok, supply_ok, cmp} = pins_in;
   assign pins_out = {cal, clamp, strobe, code, rdy};
 
   inulo_ctrl controller (.*);

@@ -6,12 +6,15 @@ module tb_inulo_ctrl;
   localparam real Period = 1000.0;
   localparam int ReleaseEdge = 2;
   localparam int CalFallCycle = 48;
-  localparam int RdyCycle = 88;
+  localparam int SettleCycles = 16;
+  localparam int RdyCycle = CalFallCycle + SettleCycles;
 
   logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       bias_ok = 1'b0;
+  logic       supply_ok = 1'b0;
   logic       cmp = 1'b0;
+  logic       clock_on = 1'b1;
   wire        cal;
   wire        clamp;
   wire        strobe;
@@ -26,7 +29,7 @@ module tb_inulo_ctrl;
 
   inulo_ctrl dut (.*);
 
-  always #(Period / 2) clk = ~clk;
+  always #(Period / 2) clk = clock_on & ~clk;
 
   // Behavioural amplifier and latch
   // V1 moves to the sign of the trim error once the clamp is released; the latch decides 20 ns
@@ -116,6 +119,7 @@ module tb_inulo_ctrl;
     #(Period / 4);
     en = 1'b1;
     bias_ok = 1'b1;
+    supply_ok = 1'b1;
   endtask
 
   task automatic stop();
@@ -151,8 +155,8 @@ module tb_inulo_ctrl;
           $sformatf("%0d cycles differ, first at cycle %0d", mismatches, first_bad));
     check({name, " cal falls"}, cal_fall == CalFallCycle,
           $sformatf("cycle %0d, expected %0d", cal_fall, CalFallCycle));
-    check({name, " rdy"}, rdy_rise - cal_fall == 40,
-          $sformatf("%0d cycles after cal, expected 40", rdy_rise - cal_fall));
+    check({name, " rdy"}, rdy_rise - cal_fall == SettleCycles,
+          $sformatf("%0d cycles after cal, expected %0d", rdy_rise - cal_fall, SettleCycles));
     stop();
   endtask
 
@@ -225,6 +229,71 @@ module tb_inulo_ctrl;
     follow(RdyCycle + ReleaseEdge + 2, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
     check("restart after bias_ok drop", code === 5'd16 && mismatches == 0,
           $sformatf("code %0d, %0d cycles differ", code, mismatches));
+    stop();
+
+    // Supply dip after rdy with the clock stopped
+    offset_lsb = -5.8;
+    start_between_edges();
+    follow(RdyCycle + ReleaseEdge + 2, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
+    @(negedge clk);
+    clock_on = 1'b0;
+    #(10 * Period);
+    supply_ok = 1'b0;
+    #(5 * Period);
+    check("supply dip keeps the code", code === 5'd9 && rdy === 1'b1 && cal === 1'b0,
+          $sformatf("outputs %b", outputs()));
+    supply_ok = 1'b1;
+    #(20 * Period);
+    clock_on = 1'b1;
+    repeat (50) @(posedge clk);
+    #1;
+    check("no search after the dip", code === 5'd9 && rdy === 1'b1 && cal === 1'b0 && clamp === 1'b0,
+          $sformatf("outputs %b", outputs()));
+    stop();
+
+    // Supply low during the search
+    offset_lsb = 3.6;
+    start_between_edges();
+    repeat (40) @(posedge clk);
+    #(Period / 3);
+    supply_ok = 1'b0;
+    repeat (3) @(posedge clk);
+    #1;
+    check("low supply restarts the search", at_reset_state(), $sformatf("outputs %b", outputs()));
+    supply_ok = 1'b1;
+    repeat (RdyCycle + 4) @(posedge clk);
+    #1;
+    check("search after the supply returns", code === 5'd19 && rdy === 1'b1 && cal === 1'b0,
+          $sformatf("outputs %b", outputs()));
+    stop();
+
+    // Power-up with EN tied high, registers in an arbitrary state
+    // The registers are loaded with a calibrated state while the bias is still down, as after a power
+    // cycle, and must be reset before the bias comes up.
+    bias_ok = 1'b0;
+    supply_ok = 1'b0;
+    en = 1'b1;
+    dut.phase = dut.Done;
+    dut.rdy = 1'b1;
+    dut.cal = 1'b0;
+    dut.clamp = 1'b0;
+    dut.code = 5'd21;
+    dut.release_sync = 2'b11;
+    dut.supply_sync = 2'b11;
+    repeat (3) @(posedge clk);
+    #1;
+    count_unknown();
+    check("power-up resets", at_reset_state(), $sformatf("outputs %b", outputs()));
+    offset_lsb = -9.3;
+    bias_ok = 1'b1;
+    repeat (10) @(posedge clk);
+    #1;
+    check("bias up, supply low holds the search", at_reset_state(), $sformatf("outputs %b", outputs()));
+    supply_ok = 1'b1;
+    repeat (RdyCycle + 4) @(posedge clk);
+    #1;
+    check("search after power-up", code === 5'd6 && rdy === 1'b1 && cal === 1'b0,
+          $sformatf("outputs %b", outputs()));
     stop();
 
     // Code held after rdy

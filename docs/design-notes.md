@@ -22,9 +22,11 @@ whose current falls to zero at 0 V (`bload` in `main`, `enable` and `ramp`).
 ## A fixed half unit cannot centre the residual
 
 The DAC first had one unit permanently on the V1 side. A constant current is part of the offset that the search
-cancels, so it does not move the residual, which stayed one-sided (0 to -1 LSB). The half unit is now on the
-mirror side during the comparisons only and is dumped to ground once `cal` falls, so the code found sits half an
-LSB high and the residual is centred.
+cancels, so it does not move the residual, which stayed one-sided (0 to -1 LSB). The half unit is switched by
+`cal`: it is dumped to ground during the comparisons and joins the bits' folding node (folda) once `cal` falls,
+so the running DAC sits half an LSB from where the comparisons left it and the residual is centred. An earlier
+form of this fix, with the half unit on the mirror side during the comparisons, put a part with no offset on a
+tie at code 16 (see "A part with no offset on a tie between two codes" below).
 
 ## Trim step of 1.6 mV
 
@@ -37,9 +39,10 @@ step measured about 1.6 mV at the input. The reference diode is now 15 units (27
 Two ways of measuring the untrimmed error in the same sample failed. A deck with `.if` made ngspice select its
 HSPICE compatibility mode, under which the kit's model files no longer parse (undefined `rrdl`, `cp1f`). A second
 transient after `reset` cannot restart the Icarus co-simulation ("This VVP simulation has already run"). The main
-bench now runs one transient. It measures the calibrated output at 130 to 140 us, then a bench switch
-(`benches/include/code_select.spice`) holds the core's code lines at 16 from 145 us, and the untrimmed output is
-measured at 165 to 175 us. The sample, its mismatch and its calibration state are the same.
+bench now runs one transient. It measures the calibrated output 15 to 25 us after the clock stops, then a bench
+switch (`benches/include/code_select.spice`) holds the core's code lines at 15, where the running DAC adds
+nothing, from 30 us after the stop, and the untrimmed output is measured 20 to 30 us after that. The sample, its
+mismatch and its calibration state are the same.
 
 ## DAC bench by DC sweeps took too long
 
