@@ -47,13 +47,13 @@ meas tran imon avg i(vmon) from=$&settled_from to=$&t_last
 let ramp_t_cal_us = t_cal*1e6
 let ramp_vout_err_mv = (vout_end - 1.2)*1000
 let supply_ok_release_v = vdd_good
-let reset_release_v = vdd_ok
+let search_release_v = vdd_ok
 let ramp_vout_cal_max_v = vout_cal_max
 let supply_ok_ua = imon*1e6
 echo "ramp_t_cal_us = $&ramp_t_cal_us"
 echo "ramp_vout_err_mv = $&ramp_vout_err_mv"
 echo "supply_ok_release_v = $&supply_ok_release_v"
-echo "reset_release_v = $&reset_release_v"
+echo "search_release_v = $&search_release_v"
 echo "ramp_vout_cal_max_v = $&ramp_vout_cal_max_v"
 echo "supply_ok_ua = $&supply_ok_ua"
 .endc

@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as db
 
-DRAWN = ["ea_stage1", "trim_dac", "ea_stage2", "miller_cap", "bias_ref"]
+DRAWN = ["ea_stage1", "trim_dac", "ea_stage2", "miller_cap", "bias_ref", "pass_fb", "sa_latch", "supply_ok", "io_inv", "io_buf"]
 
 
 def main():

@@ -21,7 +21,7 @@ FIGURES = [
     ("Bias start-up", "startup", "t_start_us", "us", 1),
     ("Trim step at the input", "dac", "dac_step_mv", "mV", 1),
     ("Trim range at the input, each side", "dac", "dac_span_mv", "mV", 1),
-    ("Supply level that releases the reset", "ramp", "supply_ok_release_v", "V", 1),
+    ("Supply level that starts the search", "ramp", "search_release_v", "V", 1),
     ("Output noise, 10 Hz to 1 MHz, 200 uA", "noise", "noise_uvrms", "uVrms", 1),
     ("Output noise density at 1 kHz", "noise", "density_1k_nv", "nV/rtHz", 1),
     ("Output noise density at 10 kHz", "noise", "density_10k_nv", "nV/rtHz", 1),

@@ -313,3 +313,49 @@ takes a remainder within 10% of its total as zero, which does not cover this cas
 must. On the run of record, with the drawn cells extracted, every model row is met. The Schematic column of the
 README therefore has no model figures. Fitting the node and the gate-drain capacitance in one band is the next
 thing to try.
+
+## A supply dip with the clock stopped reset the controller
+
+Calibrated at tt, 50 uA, with the clock stopped after `rdy`, a 5 us dip of VDD to 1.40 V pulled `supply_ok` low,
+whose output fed the controller's asynchronous reset. `cal` rose, the pass was held off, and with no clock to
+release the reset VOUT stayed at 0 V. The reset now comes from EN and the bias reference's own `ok` alone, which
+stays high through the dip (1.40 V at its lowest at every corner), and `supply_ok` reaches the controller through
+a two-stage synchroniser that holds or restarts the search but does nothing once `rdy` is high. A power cycle
+takes the bias down, so the registers are reset whatever state they powered up in. The `brownout` bench at every
+corner, 50 and 200 uA, ends 0 mV from the level before the dip with the same code
+(`signoff sim signoff/inulo.toml brownout --corner CORNER`, schematic of the undrawn cells). The routed
+controller's new input first left an unconstrained endpoint in the flow's timing report, which the report reader
+refuses; it now has the same bounded delay as EN.
+
+## The latch's preamplifier starved at VPM
+
+The latch bench drove its inputs at 1.0 and 1.35 V, but the inputs sit at VPM, which runs from 0.80 V at ss_cold,
+-20 C to 1.46 V at ff_hot, 105 C. There the resistor tail of the preamplifier carried a quarter of its intended
+current, and its gain fell to 0.76 (the bench taking VPM from the blocks' operating point). The tail is now a copy
+of one first-stage mirror finger, fed from VT and gated by `en`, into a 1:3 NMOS mirror, so it carries the first
+stage's current over res_high_po and the gain stays at 4.5 to 5.1 over the corners and temperatures
+(`signoff sim signoff/inulo.toml latch --corner CORNER --at temp=-20,105`).
+
+## Release-level bench held the step from the start
+
+The first `ramp_hold` run compared `rdy` and `ok` with half of VDD, which at power-up is a few microvolts, so the
+step integrator charged from the first time step and the supply stopped 80 mV off the level the deck meant. Both
+comparisons now use a fixed 0.75 V.
+
+## Pass current read during the start from the operating point
+
+The first `hold` run read 0.32 uA while disabled at ff_hot: the pin current of the first 5 us, while the start
+from the operating point settled (5.8 uA at 1 us, 0.3 nA after 20 us). The disabled window now starts at 15 us.
+
+## Metal over Cff at FB
+
+With the kit's usual met4 sheet over its top plate, Cff added 22.8 fF from FB to VOUT in Magic's extraction on top
+of the device, and FB carried 26.8 fF in all. The top plate is now reached by one row of via3 under a met4 strip,
+and FB carries 6.0 fF (`signoff run signoff/core.toml`, pex of pass_fb). Cff's top plate is on FB, so the bottom
+plate's substrate capacitance sits on VOUT.
+
+## Planted Rdac fault lost once the bias reference was drawn
+
+The fault `narrow_rdac` changed the schematic alone. Once bias_ref ran from its extracted layout, the trim range
+did not move (16.68 mV at tt with and without the fault). The patch now narrows the drawn segments as well, LVS
+still matches, and the model's trim range falls to 7.96 mV.
