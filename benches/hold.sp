@@ -17,12 +17,14 @@ fpin 0 pin_ua vpin 1
 rpin pin_ua 0 1meg
 cpin pin_ua 0 1p
 
-* EN low for 30 us, then the search; the first 15 us settle the start from the operating point
+* EN low for 120 us, then the search
+* The disabled window is the last 20 us before EN, because the nodes that float while disabled settle from the
+* operating point for tens of microseconds, and their charge reaches the pin through Cc.
 vdd vdd 0 {vdd}
 vrefs vrefs 0 0.6
 rref vrefs vref 10k
 cref vref 0 1p
-vens ens 0 pwl(0 0 30u 0 30.002u {vdd})
+vens ens 0 pwl(0 0 120u 0 120.002u {vdd})
 ren ens en 1k
 vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clks clk 1k
@@ -31,12 +33,12 @@ rclk clks clk 1k
 
 .control
 save v(en) v(xdut.cal) v(pin_ua)
-tran 20n 100u 0 20n
+tran 20n 190u 0 20n
 let half = 0.5*v(en)[length(v(en))-1]
 meas tran t_en when v(en)=half rise=1
 meas tran t_cal when v(xdut.cal)=half fall=1
 let search_from = t_en + 20e-6
-meas tran off_peak max v(pin_ua) from=15u to=t_en
+meas tran off_peak max v(pin_ua) from=100u to=t_en
 meas tran cal_peak max v(pin_ua) from=$&search_from to=t_cal
 let pass_off_ua = off_peak
 let pass_cal_ua = cal_peak

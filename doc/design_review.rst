@@ -238,3 +238,84 @@ on the four drawn cells extracted, unless the row says otherwise.
        common mode.
      - ``main`` bench, nominal error at every corner (row ``vout_error``); ``latch`` bench, row
        ``latch_decides``.
+
+Third round
+-----------
+
+The drawn core, the model and the controller as built were reviewed in a third round (R14 to R18). Drawing the
+remaining cells added findings of their own (L4 to L6). Rows are rows of ``signoff/inulo.toml`` unless the row says
+otherwise, and every bench there runs on the drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Calibrated at tt, 50 uA, clock stopped after ``rdy``; a 5 us dip of VDD to 1.40 V drops ``supply_ok``, whose
+       output reset the controller asynchronously, and with no clock to release the reset VOUT falls to 0 V and
+       stays there. An EN toggle with the clock stopped does the same.
+     - the rail dies
+     - The controller is reset by EN and the bias reference's ``ok`` alone, which stay high through such a dip.
+       ``supply_ok`` reaches it through a two-stage synchroniser and holds or restarts the search, but does
+       nothing once ``rdy`` is high. A power cycle takes the bias down and resets every register. The datasheet
+       says that the clock must run whenever EN rises.
+     - ``brownout`` bench at every corner, 50 and 200 uA: rows ``brownout_recovery``, ``brownout_code`` and
+       ``brownout_rdy``. The ``ramp`` bench still calibrates from 0 V. The controller's testbench covers a dip
+       after ``rdy`` with the clock stopped, a low supply during the search, and a power-up with the registers
+       loaded with a calibrated state while the bias is down.
+   * - R15
+     - With EN tied to VDD and a supply ramp of 1 to 10 ms the search runs below 1.62 V on a supply still
+       rising, which no row covered, and the datasheet said the search never runs on a rising supply.
+     - untested case, false claim
+     - The sequence stands. The datasheet says that on a slow ramp the search runs just above the release level.
+     - Row ``ramp_residual`` at tramp 10 us, 100 us and 1 ms, both temperatures; ``ramp_hold`` bench, which ramps
+       the supply until the search is released, holds it there through the search and then steps it to the
+       corner's level (row ``search_at_release_level``, +-2.5 mV), for ramps of 10 ms and longer.
+   * - R16
+     - ``rdy`` came 91.5 us after EN at ss_cold, 8.5% inside 100 us, and 35 of its 40 settle cycles were never
+       needed.
+     - thin margin
+     - ``rdy`` rises 16 cycles after ``cal`` falls. The datasheet gives a clock range of 0.8 to 1.2 MHz.
+     - ``main`` prints ``t_rdy_us``: rows ``rdy_time`` at every corner, and ``rdy_time_slow_clock`` and
+       ``vout_error_slow_clock`` at 0.8 MHz; row ``rdy_after_regulation`` still holds.
+   * - R17
+     - The load ``iload*tanh(V/20 mV)`` absorbs a leaking pass device, so the VOUT rows while disabled and in
+       ``cal`` could not see a partial turn-on.
+     - a check that can hardly fail
+     - The pass device's own current is judged: the ``hold`` bench holds VOUT at ground through an ammeter, so
+       the divider and Cff carry nothing and the pin current is the pass device's.
+     - Rows ``pass_off_disabled`` and ``pass_off_in_cal``, at most 1 uA at every corner.
+   * - R18
+     - The latch bench drove its inputs at 1.0 and 1.35 V, but they sit at VPM (0.80 V at ss_cold, -20 C), where
+       the preamplifier's resistor tail carried a quarter of its current and its gain was below 1.
+     - latch tested off its operating point
+     - The preamplifier's tail copies one first-stage mirror finger from VT into a 1:3 mirror, so its gain is
+       4.5 to 5.1 over the corners and temperatures.
+     - ``latch`` bench, which takes VPM from the operating point of the blocks that set it, held in ``cal``;
+       row ``latch_decides`` at both temperatures of every corner.
+   * - L4
+     - The first drawing of ``sa_latch`` passed DRC and LVS but its extracted latch missed 0.2 mV at every corner:
+       the outputs crossed the axis in different metals and the clock coupled 0.37 fF into one side against
+       0.26 fF into the other.
+     - false decision
+     - One half of the balance-setting part is drawn once and placed again mirrored, the clock runs on the axis,
+       and each output crosses on its own shielded track, the two tracks mirror images of each other.
+     - Row ``latch_decides`` on the extracted latch.
+   * - L5
+     - Cff's met4 sheet over its top plate added 22.8 fF from FB to VOUT in extraction, and FB carried 26.8 fF
+       against its 20 fF budget.
+     - budget
+     - The top plate is reached by one strip of via3; Cff's top plate is on FB and its bottom plate's substrate
+       capacitance on VOUT.
+     - pex of ``pass_fb`` in ``signoff run signoff/core.toml``; the README gives the figure.
+   * - L6
+     - A planted slip on the divider, FB tapped between the third and fourth units, keeps DRC clean and moves VOUT
+       to twice its value.
+     - layout fault
+     - None needed in the product: LVS catches it.
+     - Planted fault ``fb_tap_moved`` in ``signoff/core.toml``.

@@ -344,8 +344,11 @@ comparisons now use a fixed 0.75 V.
 
 ## Pass current read during the start from the operating point
 
-The first `hold` run read 0.32 uA while disabled at ff_hot: the pin current of the first 5 us, while the start
-from the operating point settled (5.8 uA at 1 us, 0.3 nA after 20 us). The disabled window now starts at 15 us.
+The first `hold` run read 0.32 uA while disabled at ff_hot, and with the cells extracted 0.29 uA at tt: not the pass
+device, but the nodes that float while EN is low settling from the operating point, whose charge reaches the pin
+through Cc (0.70 uA at 1 us, 0.18 uA at 29 us at tt). EN now stays low for 120 us and the disabled window is the
+last 20 us before it rises, where the pin reads 0.0094 uA at most (`signoff sim signoff/inulo.toml hold --corner
+tt,ss_cold,ff_hot`).
 
 ## Metal over Cff at FB
 
