@@ -3,7 +3,8 @@
 .options reltol=1e-4
 .param iload=50u
 .param tramp=100u
-.param t_end={tramp + 160u}
+* the run ends 110 us after the ramp, and no sooner than 160 us, so the window is 45 us or more after cal falls
+.param t_end={max(tramp, 50u) + 110u}
 .include $ROOT/cells/inulo_core.spice
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice

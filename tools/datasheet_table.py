@@ -9,6 +9,7 @@ FIGURES = [
     ("Output error after calibration", "main", "vout_err_mv", "mV", 1),
     ("Output error before trim (code 15)", "main", "vout_untrim_mv", "mV", 1),
     ("Enable to calibrated regulation", "main", "t_reg_us", "us", 1),
+    ("EN to rdy", "main", "t_rdy_us", "us", 1),
     ("Quiescent current, clock running (50 uA load excluded)", "main", "iq_ua", "uA", 1),
     ("Quiescent current, clock stopped", "main", "iq_stopped_ua", "uA", 1),
     ("Phase margin, 50 to 200 uA", "stab", "pm_deg", "deg", 1),
@@ -27,6 +28,8 @@ FIGURES = [
     ("Output noise density at 10 kHz", "noise", "density_10k_nv", "nV/rtHz", 1),
 ]
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# runs at a clock other than the nominal 1 MHz have rows of their own in the datasheet
+LEFT_OUT = ("fclk",)
 LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 
@@ -44,8 +47,8 @@ def read_figures(path):
 
 
 def corner_of(run):
-    # run folders are CORNER or CORNER_key_value...; mismatch samples are left out
-    if "_sample_" in run:
+    # run folders are CORNER or CORNER_key_value...; mismatch samples and the keys of LEFT_OUT are left out
+    if "_sample_" in run or any(f"_{key}_" in run for key in LEFT_OUT):
         return None
     for corner in sorted(CORNERS, key=len, reverse=True):
         if run == corner or run.startswith(corner + "_"):

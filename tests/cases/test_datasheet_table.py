@@ -52,3 +52,11 @@ def test_post_script_figures(tmp_path):
     (tmp_path / "stab" / "tt" / "post.log").write_text("pm_deg = 84.5\n")
     found = datasheet_table.collect(str(tmp_path), "stab", "pm_deg")
     assert found == {"tt": [("tt", 84.5)]}
+
+
+def test_other_clock_left_out(tmp_path):
+    write_run(tmp_path, "main", "ss_cold", "t_reg_us = 56.1\n")
+    write_run(tmp_path, "main", "ss_cold_fclk_800k", "t_reg_us = 69.0\n")
+    write_run(tmp_path, "main", "tt_fclk_800k", "t_reg_us = 66.6\n")
+    found = datasheet_table.collect(str(tmp_path), "main", "t_reg_us")
+    assert found == {"ss_cold": [("ss_cold", 56.1)]}

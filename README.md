@@ -20,21 +20,21 @@ Design", section 3.1, with a series RC from the pass gate to VDD that damps the 
                trim_dac ----------+    +------------------------------------------+      |
              (folding nodes)            V1 <----------- miller_cap (Cc, 8 pF) <----------+
                                         V1, VT --> sa_latch --> cmp
-  VDD, VREF, ok --> supply_ok --> ok (to the logic)
-  CLK, EN, ok, cmp --> inulo_logic (I/O buffers, bridges, controller) --> cal, clamp, strobe, d0..d4, rdy
+  VDD, VREF, bias_ok --> supply_ok --> ok (to the logic)
+  CLK, EN, bias_ok, ok, cmp --> inulo_logic (I/O buffers, bridges, controller) --> cal, clamp, strobe, d0..d4, rdy
 ```
 
 | Cell | Contents | View in sign-off |
 |---|---|---|
-| `bias_ref` | weak-inversion beta multiplier (lvt, K = 8), start-up that draws nothing once started, `ok` output, V-to-I loop that forces VREF across Rdac for the DAC units | schematic |
-| `supply_ok` | 10 MOhm res_high_po divider against VREF with hysteresis, ANDed with the bias reference's `ok`; releases the controller's reset above about 1.5 V | schematic |
+| `bias_ref` | weak-inversion beta multiplier (lvt, K = 8), start-up that draws nothing once started, `ok` output (`bias_ok`), V-to-I loop that forces VREF across Rdac for the DAC units | drawn, extracted |
+| `supply_ok` | 10 MOhm res_high_po divider against VREF with hysteresis, ANDed with the bias reference's `ok`; starts the search above about 1.5 V | drawn, extracted |
 | `trim_dac` | 5-bit binary PMOS current DAC into the first stage's folding nodes, with a half unit that is dumped during the comparisons and joins folda after them | drawn, extracted |
 | `ea_stage1` | folded cascode with a PMOS-lvt input pair, input short to VREF in cal, V1 clamp to VT | drawn, extracted |
 | `ea_stage2` | Mp7 into a 1:4 NMOS mirror (pull-down, off in hold), Mpf from VPM (feed-forward pull-up), Rdmp-Cdmp | drawn, extracted |
 | `miller_cap` | 8 pF of cap_mim_m3_1 behind an lvt transmission gate with its bodies on the rails, inner plate held at VT in cal | drawn, extracted |
-| `pass_fb` | 40/0.5 um pfet_01v8 pass device, 4 x 100 kOhm res_high_po divider with Cff, hold switch | schematic |
-| `sa_latch` | preamplifier with equal resistive loads (on only during cal), StrongARM latch, SR output stage | schematic |
-| `io_inv`, `io_buf` | transistor buffers between the controller's bridges and the analog inputs | schematic |
+| `pass_fb` | 40/0.5 um pfet_01v8 pass device, 4 x 100 kOhm res_high_po divider with Cff, hold switch | drawn, extracted |
+| `sa_latch` | preamplifier with equal resistive loads and a tail copied from the first stage's mirror (on only during cal), StrongARM latch, SR output stage | drawn, extracted |
+| `io_inv`, `io_buf` | transistor buffers between the controller's bridges and the analog inputs | drawn, extracted |
 | `inulo_core`, `inulo_logic`, `inulo` | parents: the analog core, the logic with the controller, the macro | |
 
 VT is the first stage's own mirror line (VPM). Stage 2 copies the mirror's diode side, so it balances with V1 at VPM,
@@ -49,20 +49,27 @@ and the clamp, the latch and the Miller capacitor's inner plate use VPM with no 
 | `vout` | output | 1.200 V, 50 to 200 uA, 300 pF external decoupling |
 | `vref` | input | 0.6 V reference, gate load only |
 | `en` | input | CMOS level on vdd; low holds the output off and resets the controller |
-| `clk` | input | 1 MHz calibration clock |
-| `rdy` | output | high 40 cycles after calibration ends, once VOUT is in regulation |
+| `clk` | input | calibration clock, 0.8 to 1.2 MHz (1 MHz nominal); it must run whenever EN rises and may stop once `rdy` is high |
+| `rdy` | output | high 16 cycles after calibration ends, once VOUT is in regulation |
 
 ## Enable and calibration
 
-While EN is low, or until both the bias reference and `supply_ok` report ok, the controller is held in reset with
-`cal` high: the pass device is held off, Cc is open with its inner plate at VT, and the second stage's pull-down is
-off. After release it waits 32 cycles for the bias, then decides five bits, MSB first, in three cycles each (set the
-bit with V1 clamped to VT, release, strobe the latch). `cal` then falls, VOUT soft-starts, and `rdy` rises 40 cycles
-later. The sequence takes 88 cycles from reset release, so `rdy` comes about 90 us after EN. The code is held until EN
-falls, and you can stop the clock once `rdy` is high: the controller holds its code without it.
+While EN is low, or until the bias reference reports ok (`bias_ok`), the controller is held in reset with `cal`
+high: the pass device is held off, Cc is open with its inner plate at VT, and the second stage's pull-down is off.
+After release it waits until `supply_ok` reports the supply above about 1.5 V, then 32 cycles for the bias, then
+decides five bits, MSB first, in three cycles each (set the bit with V1 clamped to VT, release, strobe the latch).
+`cal` then falls, VOUT soft-starts, and `rdy` rises 16 cycles later. The sequence takes 64 cycles from the release,
+so `rdy` comes about 67 us after EN at 1 MHz. The code is held until EN falls, and you can stop the clock once `rdy`
+is high: the controller holds its code without it. The clock must run whenever EN rises.
 
-With EN tied to VDD, `supply_ok` holds the reset until VDD is above about 1.5 V (1.50 to 1.67 V over the corners and
-ramps of 10 and 100 us), so the search runs on a complete supply and leaves the same error as an enable.
+Only EN and `bias_ok` reset the controller. A supply dip that the regulator rides through (for example 5 us at
+1.40 V) lowers `supply_ok`, which holds or restarts the search while it runs but does nothing once `rdy` is high, so
+the code is kept with the clock stopped and the loop recovers by itself. A power cycle takes the bias down with it,
+which resets every register whatever state it powered up in.
+
+With EN tied to VDD, the search starts once VDD is above the release level of `supply_ok`. On a ramp of 1 ms or
+longer the search runs on a supply still rising just above that level, and on a ramp of 10 ms or longer the supply
+is practically at that level throughout; both leave the same error as an enable.
 
 ## Layout
 

@@ -19,8 +19,8 @@ the pass gate to VDD that damps the inner loop.
 | `vout` | output | 1.200 V, 50 to 200 uA, 300 pF of external decoupling |
 | `vref` | input | 0.6 V reference, gate load only |
 | `en` | input | CMOS level on vdd; low holds the output off and resets the controller |
-| `clk` | input | 1 MHz calibration clock; it may stop once `rdy` is high |
-| `rdy` | output | high 40 cycles after calibration ends, once VOUT is in regulation |
+| `clk` | input | calibration clock, 0.8 to 1.2 MHz; it must run whenever EN rises, and may stop once `rdy` is high |
+| `rdy` | output | high 16 cycles after calibration ends, once VOUT is in regulation |
 
 ## Operating conditions
 
@@ -31,7 +31,7 @@ the pass gate to VDD that damps the inner loop.
 | Load current | 50 | | 200 | uA |
 | Output decoupling | | 300 | | pF |
 | Reference | | 0.600 | | V |
-| Calibration clock | | 1 | | MHz |
+| Calibration clock | 0.8 | 1 | 1.2 | MHz |
 
 The three sign-off corners are tt (typical models, 1.80 V, 27 C), ss_cold (slow models with high resistors and
 capacitors, 1.62 V, -20 C) and ff_hot (fast models with low ones, 1.98 V, 105 C). Benches marked with a temperature
@@ -41,16 +41,27 @@ run at -20 and 105 C at each corner.
 
 ![Enable at tt](enable.png)
 
-Hold EN low to keep the output off. While EN is low, or until the bias reference and the supply detector both report
-ok, the controller is held in reset with `cal` high: the pass device is off, the Miller capacitor is open with its
-inner plate at VT, and the amplifier's input is shorted to VREF. After release the controller waits 32 clock cycles
-for the bias, then decides the five trim bits MSB first, three cycles each: the bit is set with V1 clamped to VT, V1
-is released, and the latch is strobed. `cal` then falls, VOUT soft-starts at the first stage's current into Cc, and
-`rdy` rises 40 cycles later, once VOUT has settled. Reset release to `rdy` is 88 cycles, about 90 us at 1 MHz.
+Hold EN low to keep the output off. While EN is low, or until the bias reference reports ok, the controller is held
+in reset with `cal` high: the pass device is off, the Miller capacitor is open with its inner plate at VT, and the
+amplifier's input is shorted to VREF. After release the controller waits until the supply detector reports VDD
+above about 1.5 V, then 32 clock cycles for the bias, then decides the five trim bits MSB first, three cycles each:
+the bit is set with V1 clamped to VT, V1 is released, and the latch is strobed. `cal` then falls, VOUT soft-starts at
+the first stage's current into Cc, and `rdy` rises 16 cycles later, once VOUT has settled. Release to `rdy` is 64
+cycles, so `rdy` comes about 67 us after EN at 1 MHz and 84 us at 0.8 MHz.
 
-Once `rdy` is high you can stop the clock. The code is held in the controller's registers until EN falls, and the
-output error and the current are the same with the clock running or stopped (table below). If you tie EN to VDD,
-the supply detector holds the reset until VDD is above about 1.5 V, so the search never runs on a rising supply.
+The clock must run whenever EN rises, from 0.8 to 1.2 MHz. Once `rdy` is high you can stop it. The code is held in
+the controller's registers until EN falls, and the output error and the current are the same with the clock running
+or stopped (table below).
+
+Only EN and the bias reference reset the controller. A supply dip that the regulator rides through, such as 5 us at
+1.40 V, lowers the supply detector's output, which holds or restarts the search while it runs but is ignored once
+`rdy` is high: the code, `rdy` and VOUT come back by themselves with the clock stopped. A full power cycle takes the
+bias down with the supply, so the controller is reset and searches again when the supply returns.
+
+If you tie EN to VDD, the search starts once VDD passes the supply detector's release level (table below). On a
+ramp of 1 ms or longer the search runs on a supply that is still rising, just above that level, and on a ramp of
+10 ms or longer the supply is practically at the release level throughout the search. Both end with the same error
+as an enable.
 
 ## Electrical characteristics
 
