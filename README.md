@@ -73,13 +73,15 @@ is practically at that level throughout; both leave the same error as an enable.
 
 ## Layout
 
-The amplifier, the trim DAC and the Miller capacitor are drawn by one klayout.db script, `layout/core.py`, as four
-cells that are checked in Magic and netgen and resimulated after extraction. The pass device, divider, bias
-reference, latch and I/O buffers stay schematic.
+Every analog leaf cell is drawn by a short klayout.db script, `layout/CELL.py`, on the device functions of
+`layout/devices.py` (MOS fingers, taps, MIM and res_high_po units, via stacks); `layout/draw.py` writes each as its
+own top cell in `build/layout/CELL.gds`. Each cell ties its wells and substrate inside and labels its ports on metal.
+All ten pass DRC in KLayout and Magic and match in LVS, and every bench simulates them from their extracted netlists.
 
-![The four drawn cells](doc/layout.png)
+![The drawn cells](doc/layout.png)
 
-From left to right, `ea_stage1`, `trim_dac`, `ea_stage2` and `miller_cap`:
+Top row, left to right, `ea_stage1`, `trim_dac`, `ea_stage2` and `miller_cap`; bottom row `bias_ref`, `pass_fb`,
+`sa_latch`, `supply_ok`, `io_inv` and `io_buf`:
 
 | Cell | Area | Budget | Matching |
 |---|---|---|---|
@@ -87,9 +89,20 @@ From left to right, `ea_stage1`, `trim_dac`, `ea_stage2` and `miller_cap`:
 | `trim_dac` | 3577 um2 | 4000 um2 | one 7 x 7 array of equal units in a ring of dummies, each bit symmetric about the centre, reference-diode units spread through it, half unit at the centre, folding wires of equal length |
 | `ea_stage2` | 4544 um2 | 5000 um2 | NMOS mirror diode among its four outputs with Mp7 beside it, Mpf pair interdigitated, Rdmp of 8 res_high_po segments, Cdmp MIM |
 | `miller_cap` | 5015 um2 | 6000 um2 | four MIM units in 2 x 2 with the top plate on VOUT |
+| `bias_ref` | 10602 um2 | 12000 um2 | XM1, the eight XM2 units and the four XMb copies in one 3 x 5 common-centroid array with dummies, each XM2 unit in its own well on its source; XM3 and XM4 side by side; the 8 Rb and 30 Rdac segments in one row of 42 with Rb symmetric about its centre and two dummies at each end; Cc and Cs over the resistors |
+| `pass_fb` | 5079 um2 | 8000 um2 | pass fingers in one row with the gate strapped at both ends; the four divider units as eight segments each, interleaved about the array's centre with a dummy at each end; Cff beside FB, its top plate on FB |
+| `sa_latch` | 1063 um2 | 2000 um2 | one half of the preamplifier, latch and output stage drawn once and placed again mirrored, clock on the axis, each output crossing on its own shielded track |
+| `supply_ok` | 7418 um2 | 12000 um2 | the 20 divider units as four segments each in one array with dummies at its ends; comparator pair A B B A |
+| `io_inv` | 10 um2 | 100 um2 | |
+| `io_buf` | 20 um2 | 100 um2 | |
 
-Extraction adds about 10.9 fF at V1 (budget 30 fF) and 9.1 fF at VG (budget 50 fF). Each cell ties its wells and
-substrate inside and labels its ports on metal. `make picture` redraws `doc/layout.png` from the GDS.
+The areas are `CELL.area_um2` of `signoff run signoff/core.toml`, where each budget is a row. The leaf cells add up to
+0.0387 mm2 as the macro uses them (14 `io_buf` and 7 `io_inv`), and with the routed controller's 1643 um2
+(`make flow`) to 0.0403 mm2. The cells are not yet placed and wired together as one macro.
+
+Extraction adds 12.1 fF at V1 (budget 30 fF), 18.1 fF at VG (budget 50 fF) and 7.5 fF at FB (budget 20 fF), summed
+over the cells that each net touches in the pex netlists of `signoff run signoff/inulo.toml`. `make picture`
+redraws `doc/layout.png` from the GDS.
 
 ## Results
 
@@ -150,21 +163,18 @@ this repository. Only a last line of SIGNOFF PASS is signed off. It runs two con
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/inulo.toml` | models | every bench of the macro at every corner, with the four drawn cells extracted, against the limits locked in `signoff/inulo.limits.toml`, and the planted circuit and logic faults |
-| `signoff/core.toml` | analog | DRC in KLayout and Magic, LVS in netgen, area and the extracted phase margin of the four drawn cells, against `signoff/core.limits.toml`, and the planted layout fault |
+| `signoff/inulo.toml` | models | every bench of the macro at every corner, with every analog cell extracted, against the limits locked in `signoff/inulo.limits.toml`, and the planted circuit and logic faults |
+| `signoff/core.toml` | analog | DRC in KLayout and Magic, LVS in netgen and the area of each drawn cell, the extracted phase margin at every corner, load and temperature, against `signoff/core.limits.toml`, and the planted layout faults |
 
-`signoff run signoff/inulo.toml` ends SIGNOFF PASS. `signoff run signoff/core.toml` ends SIGNOFF OPEN, with its
-DRC, LVS, extraction, areas and layout fault passed and one item open, which `signoff/pending` lists with its reason
-and CI prints: the command judges the extracted phase margin only when every cell of the stability bench is drawn,
-and the pass device, bias reference and latch stay schematic. The same bench on the extracted core stands in, as
-row `phase_margin` of `signoff/inulo.toml`. The planted faults are these:
+Both end SIGNOFF PASS, and `signoff/pending`, which CI prints, is empty. The planted faults are these:
 
 | Fault | What it plants | Caught by |
 |---|---|---|
 | `no_damping` | Rdmp-Cdmp left out of `ea_stage2` | row `phase_margin` |
-| `narrow_rdac` | Rdac drawn 0.35 um wide in `bias_ref`, which halves the trim step | row `model_trim_span` on the model bench |
+| `narrow_rdac` | Rdac drawn 0.35 um wide in `bias_ref`, its schematic and its layout, which halves the trim step | row `model_trim_span` on the model bench |
 | `cmp_sense` | the controller reads the latch's output with the wrong sense | the controller's testbench |
 | `cc_plates_turned` | Cc's plates turned round in the layout script | LVS of `miller_cap` |
+| `fb_tap_moved` | FB tapped between the third and fourth divider units in the layout script | LVS of `pass_fb` |
 
 ## Running it
 
@@ -174,7 +184,7 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make main` | the whole macro from EN rising through calibration to regulation, at tt (about 70 s) |
 | `make bench BENCH=stab CORNER=ss_cold` | one bench at one corner while you design |
-| `make layout` | writes the four drawn cells to `build/layout/CELL.gds` |
+| `make layout` | writes the ten drawn cells to `build/layout/CELL.gds` |
 | `make picture` | redraws `doc/layout.png` from them |
 | `make logic` | the controller's self-checking testbench in Icarus Verilog |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty (about 100 s) |
@@ -190,7 +200,7 @@ On a fresh machine, from the repository root:
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `trim_dac.spice` is written by `tools/gen_trim_dac.py` |
-| `layout/` | `core.py`, the klayout.db script that draws the four core cells, and `render.py`, which draws the picture |
+| `layout/` | `devices.py`, the device functions; one klayout.db script per drawn cell; `draw.py`, which writes them; `render.py`, which draws the picture |
 | `benches/` | ngspice decks, one figure family each, and `loopgain.py`, which reads the stability sweeps |
 | `rtl/` | the calibration controller, its co-simulation wrapper and its testbench |
 | `model/` | the small-signal model in Python (numpy, scipy, control), and the Verilog-A model (`*.va`) with its fitting bench |
@@ -201,5 +211,5 @@ On a fresh machine, from the repository root:
 | `tests/faults/` | the planted faults, each a patch that sign-off applies to a copy |
 | `doc/design_review.rst` | findings of the design reviews and the test that covers each |
 | `doc/datasheet.md` | the datasheet, with its curves in `doc/*.png` |
-| `doc/layout.png` | the four drawn cells |
+| `doc/layout.png` | the drawn cells |
 | `docs/design-notes.md` | failures met during the design, with cause and fix |
