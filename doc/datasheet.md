@@ -68,30 +68,31 @@ as an enable.
 VDD, temperature and models as at the corners above, 50 uA load and 300 pF unless stated. Least and Greatest
 are over the three corners and, for benches that sweep it, both temperatures; Typical is the tt corner (two values
 where the bench runs tt at -20 and 105 C). The figures are from `signoff run signoff/inulo.toml`, which simulates
-the amplifier, the trim DAC and the Miller capacitor from their extracted layout (view: extracted) and the other
-cells from their schematics. The table is printed by `python3 tools/datasheet_table.py` from that run's folders.
+every analog cell from its extracted layout (view: extracted), with the calibration clock at 1 MHz. The table is
+printed by `python3 tools/datasheet_table.py` from that run's folders.
 
 | Parameter | Unit | Least | Typical (tt) | Greatest | Runs |
 |---|---|---|---|---|---|
 | Output error after calibration | mV | -0.016 | -0.001 | 0.095 | main, 3 |
 | Output error before trim (code 15) | mV | -0.016 | -0.001 | 0.095 | main, 3 |
-| Enable to calibrated regulation | us | 53.06 | 54.01 | 56.1 | main, 3 |
-| Quiescent current, clock running (50 uA load excluded) | uA | 23.82 | 27.28 | 37.56 | main, 3 |
-| Quiescent current, clock stopped | uA | 23.81 | 27.26 | 37.55 | main, 3 |
-| Phase margin, 50 to 200 uA | deg | 69.08 | 78.43 to 108.8 | 110.6 | stab, 18 |
-| Unity-gain frequency, main loop | kHz | 470.9 | 704.5 to 872.2 | 1240 | stab, 18 |
-| DC loop gain | dB | 90.29 | 92.81 to 92.86 | 95.39 | stab, 18 |
+| Enable to calibrated regulation | us | 53.06 | 54 | 56.09 | main, 3 |
+| EN to rdy | us | 66.5 | 66.5 | 67.5 | main, 3 |
+| Quiescent current, clock running (50 uA load excluded) | uA | 23.75 | 27.22 | 37.57 | main, 3 |
+| Quiescent current, clock stopped | uA | 23.74 | 27.19 | 37.55 | main, 3 |
+| Phase margin, 50 to 200 uA | deg | 68.36 | 77.81 to 107.6 | 109.4 | stab, 18 |
+| Unity-gain frequency, main loop | kHz | 470.7 | 704.4 to 872.5 | 1241 | stab, 18 |
+| DC loop gain | dB | 90.28 | 92.8 to 92.86 | 95.39 | stab, 18 |
 | DC PSRR at 200 uA | dB | 71.46 | 74.98 to 86.28 | 86.41 | psrr, 6 |
-| PSRR at 100 kHz, 200 uA | dB | 11.03 | 13.38 to 13.5 | 15.98 | psrr, 6 |
-| Undershoot, 50 to 100 uA in 1 us | mV | 2.86 | 3.29 to 4.788 | 5.395 | step, 6 |
-| Dropout at 200 uA | mV | 118.7 | 125.7 to 173.6 | 188.6 | dropout, 6 |
-| Bias start-up | us | 2.036 | 2.749 to 2.967 | 3.857 | startup, 6 |
-| Trim step at the input | mV | 1.045 | 1.075 to 1.144 | 1.184 | dac, 6 |
-| Trim range at the input, each side | mV | 16.2 | 16.67 to 17.73 | 18.35 | dac, 6 |
-| Supply level that releases the reset | V | 1.496 | 1.503 to 1.667 | 1.667 | ramp, 15 |
-| Output noise, 10 Hz to 1 MHz, 200 uA | uVrms | 234.8 | 242.0 | 243.9 | noise, 3 |
-| Output noise density at 1 kHz | nV/rtHz | 641 | 703 | 748 | noise, 3 |
-| Output noise density at 10 kHz | nV/rtHz | 273 | 294 | 310 | noise, 3 |
+| PSRR at 100 kHz, 200 uA | dB | 10.72 | 13.13 to 13.23 | 15.78 | psrr, 6 |
+| Undershoot, 50 to 100 uA in 1 us | mV | 2.88 | 3.309 to 4.819 | 5.426 | step, 6 |
+| Dropout at 200 uA | mV | 118.7 | 125.7 to 173.6 | 188.5 | dropout, 6 |
+| Bias start-up | us | 1.76 | 1.782 to 2.998 | 3.937 | startup, 6 |
+| Trim step at the input | mV | 1.045 | 1.076 to 1.144 | 1.184 | dac, 6 |
+| Trim range at the input, each side | mV | 16.2 | 16.68 to 17.73 | 18.36 | dac, 6 |
+| Supply level that starts the search | V | 1.482 | 1.486 to 1.705 | 1.705 | ramp, 21 |
+| Output noise, 10 Hz to 1 MHz, 200 uA | uVrms | 234.4 | 242.6 | 245.6 | noise, 3 |
+| Output noise density at 1 kHz | nV/rtHz | 641.2 | 703.5 | 747.8 | noise, 3 |
+| Output noise density at 10 kHz | nV/rtHz | 273.5 | 294.3 | 310.7 | noise, 3 |
 
 The noise rows are the stretch row `output_noise` of the same run and its spot densities (`noise` bench, no
 limit). The quiescent current is bounded by the specification at the typical corner only, and at ff_hot, 1.98 V
@@ -100,17 +101,23 @@ and the spread of real parts is the mismatch row below.
 
 | Parameter | Value | Run and view |
 |---|---|---|
-| Output error after calibration, 20 mismatch samples at tt | -1.36 to +1.69 mV | `signoff run`, main, extracted |
-| Output error before trim (code 15), 20 mismatch samples at tt | -16.09 to +15.58 mV | `signoff run`, main, extracted |
-| Phase margin, worst | 69.1 deg at ff_hot, 50 uA, 105 C | `signoff run`, stab, extracted |
-| Output error after a 10 or 100 us supply ramp, EN tied to VDD | -0.016 to +0.095 mV | `signoff run`, ramp, extracted |
-| Supply detector current once released | 0.17 to 0.32 uA | `signoff run`, ramp, schematic cell |
+| Output error after calibration, 20 mismatch samples at tt | -1.63 to +1.35 mV | `signoff run`, main, extracted |
+| Output error before trim (code 15), 20 mismatch samples at tt | -7.83 to +14.07 mV | `signoff run`, main, extracted |
+| EN to `rdy` at 0.8 MHz | 84.4 us at most (ss_cold) | `signoff run`, main at fclk = 0.8 MHz, extracted |
+| Output error after calibration at 0.8 MHz | -0.016 to +0.095 mV | `signoff run`, main at fclk = 0.8 MHz, extracted |
+| Phase margin, worst | 68.4 deg at ff_hot, 50 uA, 105 C | `signoff run`, stab, extracted |
+| Output error after a 10 us, 100 us or 1 ms supply ramp, EN tied to VDD | -0.016 to +0.095 mV | `signoff run`, ramp, extracted |
+| Output error after a search at the release level, then a step to the corner's supply | -0.016 to +0.095 mV | `signoff run`, ramp_hold, extracted |
+| Supply detector current once released | 0.17 to 0.32 uA | `signoff run`, ramp, extracted |
+| VOUT 20 us after a 5 us dip to 1.40 V, clock stopped, 50 and 200 uA | 0 mV from its level before the dip, same code, `rdy` high | `signoff run`, brownout, extracted |
+| Lowest VOUT during that dip | 0.99 V (ff_hot, 50 uA) | `signoff run`, brownout, extracted |
+| Pass device current, EN low / during the search, VOUT at ground | 0.0094 uA / 0.037 uA at most | `signoff run`, hold, extracted |
 | VOUT while disabled, 200 uA load | 28 uV at most | `signoff run`, enable, extracted |
-| Miller switch resistance in the loop at 10 MHz | 3.80 kOhm at most (ss_cold, 50 uA, -20 C) | `signoff run`, stab, extracted |
+| Miller switch resistance in the loop at 10 MHz | 3.81 kOhm at most (ss_cold, 50 uA, -20 C) | `signoff run`, stab, extracted |
 | Line regulation over all 32 codes, 1.62 to 1.98 V | 0.27 mV/V at most (ff_hot) | `signoff run`, model bench, model |
 | Load regulation over all 32 codes, 50 to 200 uA | -0.32 mV/mA at most (ff_hot) | `signoff run`, model bench, model |
-| Model phase margin against the transistors | 1.6 to 2.3 deg lower | `signoff run`, model bench, model and extracted |
-| Controller, routed at 1 MHz (sky130hd) | 132 cells, 1421 um2, no routing violation, setup slack 99.8 ns, hold slack 0.199 ns at the slow and fast Liberty with a 5% derate | `signoff run`, flow |
+| Model phase margin against the transistors | 1.5 to 2.0 deg lower | `signoff run`, model bench, model and extracted |
+| Controller, routed at 1 MHz (sky130hd) | 144 cells, 1643 um2, no routing violation, setup slack 99.4 ns, hold slack 0.199 ns at the slow and fast Liberty with a 5% derate | `signoff run`, flow |
 
 ## Error budget
 
@@ -122,9 +129,9 @@ of the temperature range and used at the other carries the drift of the offset a
 | Part | Figure at VOUT | Run and view |
 |---|---|---|
 | Residual of the search, half a step | +-1.1 mV at most (1.05 to 1.18 mV steps at the input) | `signoff run`, dac and trim, extracted |
-| Spread after calibration, 20 mismatch samples at tt | -1.36 to +1.69 mV | `signoff run`, main, extracted |
-| Code found at -20 C, run at 105 C, 20 samples | -1.87 to +2.10 mV | `signoff run`, drift, extracted |
-| Code found at 105 C, run at -20 C, 20 samples | -1.54 to +1.50 mV | `signoff run`, drift, extracted |
+| Spread after calibration, 20 mismatch samples at tt | -1.63 to +1.35 mV | `signoff run`, main, extracted |
+| Code found at -20 C, run at 105 C, 20 samples | -1.01 to +1.45 mV | `signoff run`, drift, extracted |
+| Code found at 105 C, run at -20 C, 20 samples | -2.72 to +1.09 mV | `signoff run`, drift, extracted |
 | Line regulation, 1.62 to 1.98 V | 0.1 mV at most | `signoff run`, model bench, model |
 | Load regulation, 50 to 200 uA | 0.05 mV at most | `signoff run`, model bench, model |
 
@@ -161,14 +168,17 @@ pessimistic.
 | `trim_dac` | 3577 um2 | drawn |
 | `ea_stage2` | 4544 um2 | drawn |
 | `miller_cap` | 5015 um2 | drawn |
-| controller (`inulo_ctrl`) | 1421 um2 | routed by `make flow` |
+| `bias_ref` | 10602 um2 | drawn |
+| `pass_fb` | 5079 um2 | drawn |
+| `sa_latch` | 1063 um2 | drawn |
+| `supply_ok` | 7418 um2 | drawn |
+| `io_inv`, `io_buf` | 10 and 20 um2, 7 and 14 used | drawn |
+| controller (`inulo_ctrl`) | 1643 um2 | routed by `make flow` |
+| all of them, as the macro uses them | 0.0403 mm2 | |
 
-The areas are from `signoff run signoff/core.toml`. The drawn cells add about 10.9 fF at V1 and 9.1 fF at VG
-after extraction.
-
-The pass device, the divider, the bias reference, the supply detector, the latch and the I/O buffers are not drawn
-yet, so the macro's total area is not known. Their figures in this datasheet are from their schematics, with junction
-areas and estimated wire loads.
+The areas are from `signoff run signoff/core.toml` and the flow's report. The total adds up the cells' own boxes:
+they are not yet placed and wired together as one macro, so the macro's floorplan area will be larger. After
+extraction V1 carries 12.1 fF, VG 18.1 fF and FB 7.5 fF of wiring.
 
 ## What is not checked
 
@@ -176,8 +186,12 @@ areas and estimated wire loads.
   an estimate from `.noise` on the regulator linearised at its running point, with the clock stopped. The noise of
   the reference is not included.
 - The controller's current. The controller runs as RTL in the co-simulation and draws nothing in ngspice. Its
-  current at 1 MHz is an estimate from the routed netlist's power report (`make flow`): 1.69 uW at the typical Liberty, 1.8 V and 25 C, with 0.1 transitions per cycle on each input, about 0.94 uA from VDD. It flows only
-  while the clock runs.
-- The schematic cells. Until they are drawn, the pass device, divider, bias reference, supply detector, latch and
-  I/O buffers are simulated from their schematics.
-- The PSRR stretch goal of 25 dB at 100 kHz is missed (11 dB at ss_cold).
+  current at 1 MHz is an estimate from the routed netlist's power report (`make flow`): 2.14 uW at the typical
+  Liberty, 1.8 V and 25 C, with 0.1 transitions per cycle on each input, about 1.19 uA from VDD. It flows only while
+  the clock runs.
+- The macro's top level. The cells are drawn and extracted one by one; the wiring between them and the macro's
+  floorplan are not drawn, so their wire load is not in the figures.
+- The clock's upper end. The search and `rdy` at 1.2 MHz were run once outside sign-off, at ss_cold with every
+  cell extracted (`signoff sim signoff/inulo.toml main --corner ss_cold --at fclk=1.2meg`): error -0.016 mV, `rdy`
+  57.1 us after EN and 8.7 us after VOUT settled. No row holds it.
+- The PSRR stretch goal of 25 dB at 100 kHz is missed (10.7 dB at ss_cold).
