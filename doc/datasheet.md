@@ -152,8 +152,8 @@ the specification's +-10 mV.
 
 The loop gain, PSRR, trim transfer and enable curves are written by `make plots` from the run folders of
 `signoff run signoff/inulo.toml` (extracted core). The line and load regulation over all 32 codes are from the
-Verilog-A model (`make model-sweeps`), whose parameters are fitted to block simulations of the extracted core at
-each corner. At code 15 the model's load regulation agrees with the transistors' within 20% at every corner, and its line
+Verilog-A model (`make model-sweeps`), whose parameters are fitted to block simulations of the extracted cells at
+each corner. At code 15 the model's load regulation agrees with the transistors' within 21% at every corner, and its line
 regulation at tt and ff_hot. At ss_cold the model reads the line regulation up to 1.8 times the transistors'
 (0.102 against 0.056 mV/V at 200 uA), because its supply terms are fitted as slopes at 1.62 V, so that curve is
 pessimistic.
