@@ -108,53 +108,62 @@ redraws `doc/layout.png` from the GDS.
 
 Every bench runs at tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, high resistors and capacitors) and ff_hot (1.98 V,
 105 C, low ones); rows marked with a temperature run at -20 and 105 C at each corner. The Extracted column is
-`signoff run signoff/inulo.toml`, which simulates the four drawn cells from their extracted layout and the rest from
-their schematics. The Schematic column is `signoff run signoff/inulo.toml -D layout=`, which simulates every cell
-from its schematic. The worst value over all corners is given.
+`signoff run signoff/inulo.toml`, which simulates every analog cell from its extracted layout. The Schematic column
+is `signoff run signoff/inulo.toml -D layout=`, which simulates every cell from its schematic. The worst value over
+all corners is given.
 
 | Row | Limit | Schematic | Extracted | Worst at (extracted) |
 |---|---|---|---|---|
 | Output error after calibration, tt | +-10 mV | -0.001 mV | -0.001 mV | tt |
 | Output error after calibration, every corner | +-10 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
-| Output error after calibration, 20 mismatch samples | +-10 mV | -1.34 to 1.39 mV | -1.36 to 1.69 mV | tt sample 7 |
-| Output error before trim (code 15), 20 mismatch samples | printed | -10.33 to 14.48 mV | -16.09 to 15.58 mV | |
+| Output error after calibration, 20 mismatch samples | +-10 mV | -1.44 to 1.65 mV | -1.63 to 1.35 mV | tt sample 15 |
+| Output error before trim (code 15), 20 mismatch samples | printed | -16.90 to 10.43 mV | -7.83 to 14.07 mV | |
 | Output error with the clock still running (project row) | +-10 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
 | Enable to calibrated regulation | 100 us | 55.9 us | 56.1 us | ss_cold |
-| Quiescent current after calibration, tt | 35 uA | 27.3 uA | 27.3 uA | tt |
-| Phase margin, 50 to 200 uA | 50 deg | 68.5 deg | 69.1 deg | ff_hot, 50 uA, 105 C |
-| Phase margin, stretch | 65 deg | 68.5 deg | 69.1 deg | ff_hot, 50 uA, 105 C |
+| EN to `rdy` (project row) | 100 us | 67.5 us | 67.5 us | ss_cold |
+| EN to `rdy` at 0.8 MHz (project row) | 100 us | 84.4 us | 84.4 us | ss_cold |
+| Output error after calibration at 0.8 MHz (project row) | +-10 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
+| Quiescent current after calibration, tt | 35 uA | 27.2 uA | 27.2 uA | tt |
+| Phase margin, 50 to 200 uA | 50 deg | 68.5 deg | 68.4 deg | ff_hot, 50 uA, 105 C |
+| Phase margin, stretch | 65 deg | 68.5 deg | 68.4 deg | ff_hot, 50 uA, 105 C |
+| Phase margin on the extracted core (`signoff/core.toml`) | 50 deg | | 68.4 deg | ff_hot, 50 uA, 105 C |
 | DC PSRR at 200 uA | 50 dB | 71.5 dB | 71.5 dB | ff_hot, 105 C |
-| PSRR at 100 kHz, stretch | 25 dB | 11.4 dB (missed) | 11.0 dB (missed) | ss_cold, -20 C |
+| PSRR at 100 kHz, stretch | 25 dB | 11.3 dB (missed) | 10.7 dB (missed) | ss_cold, -20 C |
 | Undershoot, 50 to 100 uA in 1 us | 150 mV | 5.2 mV | 5.4 mV | ss_cold, 105 C |
 | Dropout at 200 uA | 350 mV | 189 mV | 189 mV | ss_cold, -20 C |
-| Bias start-up | 20 us | 3.9 us | 3.9 us | ss_cold, -20 C |
-| V-to-I loop phase margin (project row) | 50 deg | 84.1 deg | 84.1 deg | ff_hot, 105 C |
-| Cc branch resistance at 10 MHz in the loop (project row) | 5 kOhm | 3.77 kOhm | 3.80 kOhm | ss_cold, 50 uA, -20 C |
-| rdy after VOUT settles (project row) | 0 us | 35.6 us | 35.4 us | ss_cold |
-| VOUT from EN until cal falls (project row) | 0.1 V | 2.9 mV | 2.2 mV | tt |
+| Bias start-up | 20 us | 3.8 us | 3.9 us | ss_cold, -20 C |
+| V-to-I loop phase margin (project row) | 50 deg | 84.2 deg | 82.4 deg | ff_hot, 105 C |
+| Cc branch resistance at 10 MHz in the loop (project row) | 5 kOhm | 3.78 kOhm | 3.81 kOhm | ss_cold, 50 uA, -20 C |
+| `rdy` after VOUT settles (project row) | 0 us | 11.6 us | 11.4 us | ss_cold |
+| VOUT from EN until cal falls (project row) | 0.1 V | 2.8 mV | 2.3 mV | tt |
+| Pass device current while EN is low, VOUT at ground (project row) | 1 uA | 0.0092 uA | 0.0094 uA | ss_cold |
+| Pass device current during the search, VOUT at ground (project row) | 1 uA | 0.036 uA | 0.037 uA | ff_hot |
+| VOUT 20 us after a 5 us dip to 1.40 V, clock stopped, 50 and 200 uA (project row) | +-10 mV | 0 mV | 0 mV | every corner |
+| Code and `rdy` after that dip against before it (project rows) | same | same | same | every corner |
 | Trim range at the input, each side (project row) | 16 mV | 16.2 mV | 16.2 mV | ff_hot, 105 C |
 | Non-monotonic steps of the trim over 32 codes (project row) | 0 | 0 | 0 | every corner |
-| Code found at -20 C run at 105 C, 20 samples (project row) | +-10 mV | -2.03 to 2.18 mV | -1.87 to 2.10 mV | tt sample 6 |
-| Code found at 105 C run at -20 C, 20 samples (project row) | +-10 mV | -1.83 to 1.18 mV | -1.54 to 1.50 mV | tt sample 5 |
+| Code found at -20 C run at 105 C, 20 samples (project row) | +-10 mV | -1.85 to 1.78 mV | -1.01 to 1.45 mV | tt sample 12 |
+| Code found at 105 C run at -20 C, 20 samples (project row) | +-10 mV | -1.64 to 2.56 mV | -2.72 to 1.09 mV | tt sample 6 |
 | VOUT while disabled at 200 uA (project row) | 0.1 V | 26 uV | 28 uV | ss_cold |
 | Second calibration's code against the first (project row) | 0 | 0 | 0 | every corner |
-| Output error after a 10 or 100 us supply ramp with EN tied high (project row) | +-2.5 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
-| Offset latch decides 0.2 mV of either sign (project row) | 1 | 1 | 1 | every corner |
-| Model phase margin against the transistors, 50 and 200 uA | 5 deg | fit fails | 2.3 deg | ff_hot, 200 uA |
+| Output error after a 10 us, 100 us or 1 ms supply ramp with EN tied high (project row) | +-2.5 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
+| Output error after a search at the release level, then a step to the corner's supply (project row) | +-2.5 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
+| Offset latch decides 0.2 mV of either sign at VPM, both temperatures (project row) | 1 | 1 | 1 | every corner |
+| Model phase margin against the transistors, 50 and 200 uA | 5 deg | fit fails | 2.0 deg | ff_hot, 200 uA |
 | Model DC loop gain against the transistors (project row) | 3 dB | fit fails | 0.03 dB | ff_hot, 200 uA |
 | Model DC PSRR against the transistors (project row) | 3 dB | fit fails | 0.19 dB | ss_cold, 50 uA |
 | Model trim step against the transistors (project row) | 5% | fit fails | 2.4% | ss_cold, 50 uA |
 | Model trim range at the input, each side (project row) | 16 mV | fit fails | 16.5 mV | ff_hot, 200 uA |
 | Controller bench failures and unknown outputs after reset | 0 | 0 | 0 | Icarus |
 | Controller routing violations (OpenROAD flow) | 0 | 0 | 0 | sky130hd |
-| Controller worst setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 99.8 and 0.199 ns | 99.8 and 0.199 ns | |
+| Controller worst setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 99.4 and 0.199 ns | 99.4 and 0.199 ns | |
 
 The error after a supply ramp is each corner's error after an enable, since the ramp ends on the same code. The
 model's parameters are fitted to the cells as sign-off simulates them, and on the all-schematic run the second
 stage's fit fails: the VG node's capacitance, without the extraction's wire load, comes out smaller than the
 feed-forward device's gate-drain capacitance fitted alone, so the model bench exits there and the Schematic column
-has no model figures. The datasheet, `doc/datasheet.md`, gives the typical and spread of every figure, the curves
-and the error budget.
+has no model figures. The core configuration's row is judged on the extracted netlists only. The datasheet,
+`doc/datasheet.md`, gives the typical and spread of every figure, the curves and the error budget.
 
 ## Sign-off
 
