@@ -77,9 +77,9 @@ names the bench, row or test that now covers it. Rows are rows of ``signoff/inul
      - ``rdy`` rose in the cycle ``cal`` fell, while VOUT was still at 0 V, so a user would release the
        wake-up domain on an unpowered rail.
      - sequence hazard
-     - ``rdy`` rises 40 counted cycles after ``cal`` falls.
+     - ``rdy`` rises a counted number of cycles after ``cal`` falls: 40 at first, 16 since R16.
      - ``main`` bench, ``rdy_margin_us`` (time from VOUT settling within 10 mV to ``rdy``); row
-       ``rdy_after_regulation``. Controller testbench checks the 40 cycles.
+       ``rdy_after_regulation``. Controller testbench checks the count.
    * - C2
      - With EN tied to VDD the controller never saw a reset during a supply ramp and could wake with
        ``cal`` = 0 and any code.
