@@ -199,7 +199,7 @@ On a fresh machine, from the repository root:
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty (about 100 s) |
 | `make model-sweeps` | the Verilog-A model's line and load sweeps over all 32 codes at every corner, and their plots |
 | `make plots` | the datasheet's curves from the run folders of the last `signoff run signoff/inulo.toml` |
-| `make check` | the Python tests, then `signoff run` on both configurations, then the open items (the whole of `bash .ci/run` took 15.5 minutes on 8 cores) |
+| `make check` | the Python tests, then `signoff run` on both configurations, then the open items (the whole of `bash .ci/run` took 45 minutes on 8 cores in a fresh clone, over the 30 minutes that CI aims at, because the six 1 ms supply ramps of row `ramp_residual` take 13 to 18 minutes each) |
 
 `bash .ci/run` installs the packages first (`requirements.txt`, Debian's make and patch, and the klayout module when
 `$PYTHON_EXE` has none) and then runs `make check`.
