@@ -18,15 +18,9 @@ set_input_delay -clock clk -min 0 [get_ports cmp]
 set_output_delay -clock clk -max 200 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
-# Asynchronous enables
-# en and bias_ok only clear the two-stage reset synchroniser, which takes the release on a clock edge, so they
-# keep a bound on delay and no removal check.
-set_input_delay -clock clk 0 [get_ports {en bias_ok}]
-set_max_delay 100 -ignore_clock_latency -from [get_ports {en bias_ok}]
-set_false_path -hold -from [get_ports {en bias_ok}]
-
-# Supply level
-# supply_ok reaches a two-stage synchroniser, so it keeps a bound on delay and no hold check.
-set_input_delay -clock clk 0 [get_ports supply_ok]
-set_max_delay 100 -ignore_clock_latency -from [get_ports supply_ok]
-set_false_path -hold -from [get_ports supply_ok]
+# Asynchronous inputs
+# en and bias_ok only clear the two-stage reset synchroniser, which takes the release on a clock edge, and
+# supply_ok enters a two-stage synchroniser of its own, so they keep a bound on delay and no hold or removal check.
+set_input_delay -clock clk 0 [get_ports {en bias_ok supply_ok}]
+set_max_delay 100 -ignore_clock_latency -from [get_ports {en bias_ok supply_ok}]
+set_false_path -hold -from [get_ports {en bias_ok supply_ok}]
