@@ -5,8 +5,9 @@
 .include $ROOT/cells/inulo_core.spice
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice
+.include $ROOT/benches/include/clock_gate.spice
 
-xdut vdd 0 vout vref en clk rdy inulo
+xdut vdd 0 vout vref en clk rdy sat code0 code1 code2 code3 code4 0 0 0 0 0 0 inulo
 
 * load, a sink that cannot pull VOUT below ground
 bload vout 0 i = {iload}*tanh(max(v(vout), 0)/0.02)
@@ -19,8 +20,10 @@ rref vrefs vref 10k
 cref vref 0 1p
 vens ens 0 pwl(0 0 10u 0 10.002u {vdd} 140u {vdd} 140.002u 0 170u 0 170.002u {vdd})
 ren ens en 1k
+* The clock stops while rdy is high, as it may in standby.
 vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-rclk clks clk 1k
+xgate vdd 0 clks rdy clkg clock_gate
+rclk clkg clk 1k
 
 * disabled state at the operating point
 * The controller's outputs only take their reset levels after the first time step, so without these the
@@ -28,22 +31,22 @@ rclk clks clk 1k
 .ic v(vout)=0 v(xdut.xcore.vg)={vdd}
 
 .control
-save v(vout) v(en) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4)
+save v(vout) v(en) v(code0) v(code1) v(code2) v(code3) v(code4)
 tran 20n 300u 0 20n
 let half = 0.5*v(en)[length(v(en))-1]
 meas tran vout_first avg v(vout) from=130u to=140u
 meas tran vout_off_max max v(vout) from=150u to=170u
 meas tran vout_second avg v(vout) from=290u to=300u
-meas tran a0 find v(xdut.d0) at=135u
-meas tran a1 find v(xdut.d1) at=135u
-meas tran a2 find v(xdut.d2) at=135u
-meas tran a3 find v(xdut.d3) at=135u
-meas tran a4 find v(xdut.d4) at=135u
-meas tran b0 find v(xdut.d0) at=295u
-meas tran b1 find v(xdut.d1) at=295u
-meas tran b2 find v(xdut.d2) at=295u
-meas tran b3 find v(xdut.d3) at=295u
-meas tran b4 find v(xdut.d4) at=295u
+meas tran a0 find v(code0) at=135u
+meas tran a1 find v(code1) at=135u
+meas tran a2 find v(code2) at=135u
+meas tran a3 find v(code3) at=135u
+meas tran a4 find v(code4) at=135u
+meas tran b0 find v(code0) at=295u
+meas tran b1 find v(code1) at=295u
+meas tran b2 find v(code2) at=295u
+meas tran b3 find v(code3) at=295u
+meas tran b4 find v(code4) at=295u
 let code_first = (a0 gt half) + 2*(a1 gt half) + 4*(a2 gt half) + 8*(a3 gt half) + 16*(a4 gt half)
 let code_second = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half)
 let recal_code_diff = abs(code_second - code_first)

@@ -6,7 +6,7 @@
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice
 
-xdut vdd 0 vout vref en clk rdy inulo
+xdut vdd 0 vout vref en clk rdy sat code0 code1 code2 code3 code4 0 0 0 0 0 0 inulo
 
 * output held at ground through the ammeter
 vpin vout 0 0

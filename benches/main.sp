@@ -15,7 +15,8 @@
 
 * the macro's two halves, with the code lines brought out so that the run can end at code 15, the untrimmed one
 xcore vdd 0 vout vref en cal calb clamp clampb strobe c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b cmpa ok bias_ok inulo_core
-xlogic vdd 0 en clk bias_ok ok cmpa cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b rdy inulo_logic
+xlogic vdd 0 en clk bias_ok ok cmpa cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b rdy
++ sat code0 code1 code2 code3 code4 0 0 0 0 0 0 inulo_logic
 xselect vdd 0 sel d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b code_select
 vsel sel 0 pwl(0 0 {t_sel} 0 {t_sel + 0.1u} {vdd})
 
@@ -45,7 +46,7 @@ vwindow_stop window_stop 0 {t_stop}
 vwindow_period window_period 0 {period}
 
 .control
-save v(vout) v(en) v(clk) i(vdd) i(vsense) v(cal) v(rdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(window_stop) v(window_period)
+save v(vout) v(en) v(clk) i(vdd) i(vsense) v(cal) v(rdy) v(sat) v(code0) v(code1) v(code2) v(code3) v(code4) v(window_stop) v(window_period)
 run
 let t_stop = v(window_stop)[0]
 let period = v(window_period)[0]
@@ -77,11 +78,12 @@ meas tran t_clock_stop when v(clk)=half fall=last
 meas tran vout_final avg v(vout) from=$&stopped_from to=$&stopped_to
 meas tran ivdd avg i(vdd) from=$&stopped_from to=$&stopped_to
 meas tran iload_avg avg i(vsense) from=$&stopped_from to=$&stopped_to
-meas tran b0 find v(d0) at=$&stopped_at
-meas tran b1 find v(d1) at=$&stopped_at
-meas tran b2 find v(d2) at=$&stopped_at
-meas tran b3 find v(d3) at=$&stopped_at
-meas tran b4 find v(d4) at=$&stopped_at
+meas tran b0 find v(code0) at=$&stopped_at
+meas tran b1 find v(code1) at=$&stopped_at
+meas tran b2 find v(code2) at=$&stopped_at
+meas tran b3 find v(code3) at=$&stopped_at
+meas tran b4 find v(code4) at=$&stopped_at
+meas tran sat_level find v(sat) at=$&stopped_at
 
 * same sample held at code 15, where the running DAC adds nothing
 meas tran vout_held avg v(vout) from=$&held_from to=$&held_to
@@ -105,6 +107,8 @@ echo "iq_ua = $&iq_ua"
 echo "iq_stopped_ua = $&iq_stopped_ua"
 echo "clock_stop_after_rdy_us = $&clock_stop_after_rdy_us"
 echo "code = $&code"
+let sat = sat_level gt half
+echo "sat = $&sat"
 echo "rdy_margin_us = $&rdy_margin_us"
 echo "vout_cal_max_v = $&vout_cal_max"
 echo "vout_peak_v = $&vout_peak"

@@ -8,13 +8,16 @@
 .include $ROOT/cells/inulo_core.spice
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice
+.include $ROOT/benches/include/clock_gate.spice
 
-xdut vdd 0 vout vref en clk rdy inulo
+xdut vdd 0 vout vref en clk rdy sat code0 code1 code2 code3 code4 0 0 0 0 0 0 inulo
 
 bload vout 0 i = {iload}*tanh(max(v(vout), 0)/0.02)
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=387 l=387
 
-* supply from 0 V in tramp, EN tied to it, clock buffered on the same supply
+* supply from 0 V in tramp, EN tied to it, clock buffered on the same supply and held while rdy is high
+* The gate also holds the clock until the supply passes about 1 V. Below that the controller is reset, and in
+* co-simulation its clock would only cost time steps.
 * The supply is 0 V at the operating point, so the run starts from the unpowered state.
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ren vdd en 1k
@@ -24,13 +27,14 @@ cref vref 0 1p
 vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 xclkin vdd 0 clks clkn io_inv
 xclkout vdd 0 clkn clko io_inv
-rclk clko clk 1k
+xgate vdd 0 clko rdy clkg clock_gate
+rclk clkg clk 1k
 
 * second supply detector on a sensed branch of the same supply, for its current
 vmon vdd vddmon 0
 xmon vddmon 0 vref vddmon okmon supply_ok
 
-.tran 20n {t_end} 0 20n
+.tran 20n {t_end} 0 100n
 
 .control
 save v(vout) v(vdd) v(xdut.cal) v(rdy) v(xdut.xcore.xsupply.good) v(xdut.ok) i(vmon)

@@ -7,8 +7,9 @@
 .include $ROOT/cells/inulo_core.spice
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice
+.include $ROOT/benches/include/clock_gate.spice
 
-xdut vdd 0 vout vref en clk rdy inulo
+xdut vdd 0 vout vref en clk rdy sat code0 code1 code2 code3 code4 0 0 0 0 0 0 inulo
 
 bload vout 0 i = {iload}*tanh(max(v(vout), 0)/0.02)
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=387 l=387
@@ -22,7 +23,7 @@ bstep 0 step i = v(rdy) > 0.75 ? 1u*(1 - v(step)) : 0
 cstep step 0 1p
 bvdd vdd 0 v = v(level) + v(step)*({vdd} - v(level))
 
-* EN tied to the supply, clock buffered on it
+* EN tied to the supply, clock buffered on it and held while rdy is high
 ren vdd en 1k
 vrefs vrefs 0 0.6
 rref vrefs vref 10k
@@ -30,13 +31,14 @@ cref vref 0 1p
 vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 xclkin vdd 0 clks clkn io_inv
 xclkout vdd 0 clkn clko io_inv
-rclk clko clk 1k
+xgate vdd 0 clko rdy clkg clock_gate
+rclk clkg clk 1k
 
 .ic v(level)=0 v(step)=0
 
 .control
 save v(vout) v(vdd) v(xdut.cal) v(rdy) v(xdut.ok) v(level)
-tran 20n 330u 0 20n
+tran 20n 330u 0 100n
 let half = 0.75
 meas tran t_ok when v(xdut.ok)=half rise=1
 meas tran t_cal when v(xdut.cal)=half fall=1

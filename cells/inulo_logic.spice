@@ -1,5 +1,6 @@
 * Inulo logic with I/O cells
 .subckt inulo_logic vdd vss en clk bias_ok ok cmpa cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b rdy
++ sat code0 code1 code2 code3 code4 load code_in0 code_in1 code_in2 code_in3 code_in4
 
 * Input buffers
 Xen_in vdd vss en en_buf io_buf
@@ -7,6 +8,12 @@ Xclk_in vdd vss clk clk_buf io_buf
 Xbias_in vdd vss bias_ok bias_buf io_buf
 Xok_in vdd vss ok ok_buf io_buf
 Xcmp_in vdd vss cmpa cmp_buf io_buf
+Xload_in vdd vss load load_buf io_buf
+Xcin0_in vdd vss code_in0 cin0_buf io_buf
+Xcin1_in vdd vss code_in1 cin1_buf io_buf
+Xcin2_in vdd vss code_in2 cin2_buf io_buf
+Xcin3_in vdd vss code_in3 cin3_buf io_buf
+Xcin4_in vdd vss code_in4 cin4_buf io_buf
 
 * Into the controller
 * One threshold with no undefined band, because an unknown step on clk would count as a second
@@ -16,12 +23,20 @@ Aen_to [en_buf] [en_digital] to_logic
 Abias_to [bias_buf] [bias_digital] to_logic
 Aok_to [ok_buf] [ok_digital] to_logic
 Acmp_to [cmp_buf] [cmp_digital] to_logic
+Aload_to [load_buf] [load_digital] to_logic
+Acin0_to [cin0_buf] [cin0_digital] to_logic
+Acin1_to [cin1_buf] [cin1_digital] to_logic
+Acin2_to [cin2_buf] [cin2_digital] to_logic
+Acin3_to [cin3_buf] [cin3_digital] to_logic
+Acin4_to [cin4_buf] [cin4_digital] to_logic
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 
 * Controller
 * The pins are listed in the order of the wrapper's vectors, most significant bit first.
-Acontroller [clk_digital en_digital bias_digital ok_digital cmp_digital]
-+ [cal_digital clamp_digital strobe_digital d4_digital d3_digital d2_digital d1_digital d0_digital rdy_digital]
+Acontroller [clk_digital en_digital bias_digital ok_digital cmp_digital load_digital
++ cin4_digital cin3_digital cin2_digital cin1_digital cin0_digital]
++ [cal_digital clamp_digital strobe_digital d4_digital d3_digital d2_digital d1_digital d0_digital rdy_digital
++ sat_digital]
 + controller_model
 .model controller_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/inulo_ctrl_cosim.vvp"] delay=100p
 
@@ -36,6 +51,7 @@ Ad2_from [d2_digital] [d2_level] from_logic
 Ad3_from [d3_digital] [d3_level] from_logic
 Ad4_from [d4_digital] [d4_level] from_logic
 Ardy_from [rdy_digital] [rdy_level] from_logic
+Asat_from [sat_digital] [sat_level] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-12 t_rise=100p t_fall=100p
 
 * Output drivers
@@ -55,4 +71,12 @@ Xd2b_out vdd vss d2_level d2b io_inv
 Xd3b_out vdd vss d3_level d3b io_inv
 Xd4b_out vdd vss d4_level d4b io_inv
 Xrdy_out vdd vss rdy_level rdy io_buf
+Xsat_out vdd vss sat_level sat io_buf
+
+* Trim readback, from the same levels as the DAC's lines
+Xcode0_out vdd vss d0_level code0 io_buf
+Xcode1_out vdd vss d1_level code1 io_buf
+Xcode2_out vdd vss d2_level code2 io_buf
+Xcode3_out vdd vss d3_level code3 io_buf
+Xcode4_out vdd vss d4_level code4 io_buf
 .ends inulo_logic

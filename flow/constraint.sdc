@@ -18,6 +18,12 @@ set_input_delay -clock clk -min 0 [get_ports cmp]
 set_output_delay -clock clk -max 200 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
+# Stored code
+# load and code_in come from the always-on domain and hold still from before EN rises until rdy, but they are
+# timed as synchronous inputs like cmp all the same.
+set_input_delay -clock clk -max 200 [get_ports {load code_in[*]}]
+set_input_delay -clock clk -min 0 [get_ports {load code_in[*]}]
+
 # Asynchronous inputs
 # en and bias_ok only clear the two-stage reset synchroniser, which takes the release on a clock edge, and
 # supply_ok enters a two-stage synchroniser of its own, so they keep a bound on delay and no hold or removal check.

@@ -142,7 +142,7 @@ def main(argv):
         print(f"flow: {corner} Liberty, setup slack {sessions[corner]['setup_slack_ns']:.3f} ns, "
               f"hold slack {sessions[corner]['hold_slack_ns']:.3f} ns")
     print(f"flow: power is an estimate at the {POWER_CORNER} Liberty, "
-          "with 0.1 transitions per clock period on each input but the clock")
+          "with 0.1 transitions per clock period on each input but the clock, load and code_in")
     print(f"route_violations = {figures['route_violations']}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.3f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.3f}")

@@ -47,5 +47,7 @@ puts "figure area_um2 [format %.2f $area]"
 
 # Estimate power
 # Every input but the clock makes 0.1 transitions per clock period, and inner nets take what the timer propagates.
+# The stored code and load hold still while the controller runs, so they make none.
 set_power_activity -input -activity 0.1
+set_power_activity -input_ports [get_ports {load code_in[*]}] -activity 0
 report_power -digits 6

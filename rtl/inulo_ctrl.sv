@@ -7,17 +7,21 @@ module inulo_ctrl (
     input  logic       bias_ok,
     input  logic       supply_ok,
     input  logic       cmp,
+    input  logic       load,
+    input  logic [4:0] code_in,
     output logic       cal,
     output logic       clamp,
     output logic       strobe,
     output logic [4:0] code,
-    output logic       rdy
+    output logic       rdy,
+    output logic       sat
 );
 
   localparam int WaitCycles = 32;
   localparam int SettleCycles = 16;
 
   typedef enum logic [2:0] {
+    Start,
     BiasWait,
     BitSet,
     BitRelease,
@@ -35,6 +39,7 @@ module inulo_ctrl (
   phase_t     phase;
   logic [5:0] count;
   logic [2:0] bit_index;
+  logic       stored;
 
   // Reset synchronizer
   // Only EN and the bias reference reset the controller, so a supply dip that leaves the bias running keeps
@@ -59,9 +64,11 @@ module inulo_ctrl (
   assign supply_good = supply_sync[1];
 
   // Sequence
+  // load and code_in are read once, on the first edge after the release: a stored code skips the
+  // search and goes straight to the hand-over. Both are ignored from then until the next reset.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase     <= BiasWait;
+      phase     <= Start;
       count     <= '0;
       bit_index <= 3'd4;
       cal       <= 1'b1;
@@ -69,17 +76,35 @@ module inulo_ctrl (
       strobe    <= 1'b0;
       code      <= '0;
       rdy       <= 1'b0;
-    end else if (!supply_good && phase != Done) begin
-      // restart the search while the supply is low
-      phase     <= BiasWait;
+      sat       <= 1'b0;
+      stored    <= 1'b0;
+    end else if (!supply_good && phase != Done && phase != Start) begin
+      // hold the pass off while the supply is low, then search again or hand over the stored code
       count     <= '0;
       bit_index <= 3'd4;
       cal       <= 1'b1;
       clamp     <= 1'b1;
       strobe    <= 1'b0;
-      code      <= '0;
+      if (stored) begin
+        phase <= HandOver;
+      end else begin
+        phase <= BiasWait;
+        code  <= '0;
+      end
     end else begin
       case (phase)
+        // first cycle of the bias wait
+        Start: begin
+          if (load) begin
+            stored <= 1'b1;
+            code   <= code_in;
+            phase  <= HandOver;
+          end else begin
+            count <= 6'd1;
+            phase <= BiasWait;
+          end
+        end
+
         BiasWait: begin
           if (count == 6'(WaitCycles - 1)) begin
             count           <= '0;
@@ -116,6 +141,7 @@ module inulo_ctrl (
 
         HandOver: begin
           cal   <= 1'b0;
+          clamp <= 1'b0;
           count <= '0;
           phase <= Settle;
         end
@@ -123,6 +149,8 @@ module inulo_ctrl (
         Settle: begin
           if (count == 6'(SettleCycles - 1)) begin
             rdy   <= 1'b1;
+            // every decision went the same way: the offset is at or past the trim range
+            sat   <= !stored && (code == 5'd0 || code == 5'd31);
             phase <= Done;
           end else begin
             count <= count + 6'd1;

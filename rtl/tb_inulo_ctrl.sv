@@ -8,22 +8,37 @@ module tb_inulo_ctrl;
   localparam int CalFallCycle = 48;
   localparam int SettleCycles = 16;
   localparam int RdyCycle = CalFallCycle + SettleCycles;
+  localparam int SearchStrobes = 5;
+
+  // Stored-code start
+  // The first edge after the release loads code_in and the next one hands over, so cal falls in cycle 2 and
+  // rdy rises a settle time later.
+  localparam int StoredCalFallCycle = 2;
+  localparam int StoredRdyCycle = StoredCalFallCycle + SettleCycles;
+
+  // A hand-over held by a low supply goes ahead on the third edge after supply_ok rises: two synchroniser
+  // stages, then the hand-over itself.
+  localparam int HandOverAfterSupply = 3;
 
   logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       bias_ok = 1'b0;
   logic       supply_ok = 1'b0;
   logic       cmp = 1'b0;
+  logic       load = 1'b0;
+  logic [4:0] code_in = '0;
   logic       clock_on = 1'b1;
   wire        cal;
   wire        clamp;
   wire        strobe;
   wire  [4:0] code;
   wire        rdy;
+  wire        sat;
 
   int         passed = 0;
   int         failed = 0;
   int         unknown_after_reset = 0;
+  int         strobes = 0;
 
   real        offset_lsb = 0.0;
 
@@ -44,7 +59,10 @@ module tb_inulo_ctrl;
     else cmp <= #20 v1_above_vt(code);
   end
 
-  // Expected schedule
+  // Count strobes
+  always @(posedge strobe) strobes++;
+
+  // Expected search schedule
   function automatic logic [4:0] search(input real offset, input int decided);
     logic [4:0] trial = '0;
     for (int k = 4; k >= 0 && 4 - k < decided; k--) begin
@@ -54,8 +72,12 @@ module tb_inulo_ctrl;
     return trial;
   endfunction
 
-  function automatic logic [8:0] expected(input int cycle, input real offset);
-    logic cal_x = 1'b1, clamp_x = 1'b1, strobe_x = 1'b0, rdy_x = 1'b0;
+  function automatic bit saturated(input logic [4:0] value);
+    return value == 5'd0 || value == 5'd31;
+  endfunction
+
+  function automatic logic [9:0] expected(input int cycle, input real offset);
+    logic cal_x = 1'b1, clamp_x = 1'b1, strobe_x = 1'b0, rdy_x = 1'b0, sat_x = 1'b0;
     logic [4:0] code_x = '0;
     if (cycle >= 32 && cycle < 47) begin
       int bit_number = (cycle - 32) / 3;
@@ -69,12 +91,20 @@ module tb_inulo_ctrl;
       clamp_x = 1'b0;
       cal_x = cycle < CalFallCycle;
       rdy_x = cycle >= RdyCycle;
+      sat_x = rdy_x && saturated(code_x);
     end
-    return {cal_x, clamp_x, strobe_x, code_x, rdy_x};
+    return {cal_x, clamp_x, strobe_x, code_x, rdy_x, sat_x};
   endfunction
 
-  function automatic logic [8:0] outputs();
-    return {cal, clamp, strobe, code, rdy};
+  // Expected stored-code schedule
+  function automatic logic [9:0] expected_stored(input int cycle, input logic [4:0] stored_code);
+    logic held = cycle < StoredCalFallCycle;
+    logic [4:0] code_x = cycle >= 1 ? stored_code : 5'd0;
+    return {held, held, 1'b0, code_x, cycle >= StoredRdyCycle, 1'b0};
+  endfunction
+
+  function automatic logic [9:0] outputs();
+    return {cal, clamp, strobe, code, rdy, sat};
   endfunction
 
   task automatic check(input string name, input bit ok, input string detail);
@@ -88,10 +118,12 @@ module tb_inulo_ctrl;
   endtask
 
   // Compare every cycle in its middle against the schedule
-  task automatic follow(input int cycles, input real offset, output int mismatches,
-                        output int cal_fall, output int rdy_rise, output int first_bad);
+  task automatic follow_schedule(input int cycles, input bit stored, input real offset,
+                                 input logic [4:0] stored_code, output int mismatches,
+                                 output int cal_fall, output int rdy_rise, output int first_bad);
     int edges = 0;
     logic last_cal = 1'b1, last_rdy = 1'b0;
+    logic [9:0] wanted;
     mismatches = 0;
     cal_fall = -1;
     rdy_rise = -1;
@@ -102,7 +134,8 @@ module tb_inulo_ctrl;
       #(Period / 2);
       if (edges >= ReleaseEdge) begin
         int cycle = edges - ReleaseEdge;
-        if (outputs() !== expected(cycle, offset)) begin
+        wanted = stored ? expected_stored(cycle, stored_code) : expected(cycle, offset);
+        if (outputs() !== wanted) begin
           mismatches++;
           if (first_bad < 0) first_bad = cycle;
         end
@@ -114,9 +147,38 @@ module tb_inulo_ctrl;
     end
   endtask
 
+  task automatic follow(input int cycles, input real offset, output int mismatches,
+                        output int cal_fall, output int rdy_rise, output int first_bad);
+    follow_schedule(cycles, 1'b0, offset, 5'd0, mismatches, cal_fall, rdy_rise, first_bad);
+  endtask
+
+  task automatic follow_stored(input int cycles, input logic [4:0] stored_code, output int mismatches,
+                               output int cal_fall, output int rdy_rise, output int first_bad);
+    follow_schedule(cycles, 1'b1, 0.0, stored_code, mismatches, cal_fall, rdy_rise, first_bad);
+  endtask
+
+  // Time the resumed hand-over
+  task automatic time_hand_over(input int cycles, input logic [4:0] held_code, output int cal_fall,
+                                output int rdy_rise, output int wrong_cycles);
+    logic last_cal = cal, last_rdy = rdy;
+    cal_fall = -1;
+    rdy_rise = -1;
+    wrong_cycles = 0;
+    for (int edges = 1; edges <= cycles; edges++) begin
+      @(posedge clk);
+      #(Period / 2);
+      if (last_cal === 1'b1 && cal === 1'b0) cal_fall = edges;
+      if (last_rdy === 1'b0 && rdy === 1'b1) rdy_rise = edges;
+      if (code !== held_code || clamp !== cal || strobe !== 1'b0 || sat !== 1'b0) wrong_cycles++;
+      last_cal = cal;
+      last_rdy = rdy;
+    end
+  endtask
+
   task automatic start_between_edges();
     @(negedge clk);
     #(Period / 4);
+    strobes = 0;
     en = 1'b1;
     bias_ok = 1'b1;
     supply_ok = 1'b1;
@@ -132,13 +194,13 @@ module tb_inulo_ctrl;
   // Icarus 13 miscounts $isunknown of a function result inside an expression, so the outputs are
   // copied first.
   task automatic count_unknown();
-    logic [8:0] now;
+    logic [9:0] now;
     now = outputs();
     if ($isunknown(now)) unknown_after_reset++;
   endtask
 
   function automatic bit at_reset_state();
-    return outputs() === {1'b1, 1'b1, 1'b0, 5'b00000, 1'b0};
+    return outputs() === {1'b1, 1'b1, 1'b0, 5'b00000, 1'b0, 1'b0};
   endfunction
 
   // One whole calibration at a given offset
@@ -151,18 +213,76 @@ module tb_inulo_ctrl;
     name = $sformatf("offset %+.1f LSB", offset);
     check({name, " code"}, code === 5'(expected_code),
           $sformatf("code %0d, expected %0d", code, expected_code));
+    check({name, " sat"}, sat === saturated(5'(expected_code)),
+          $sformatf("sat %b at code %0d", sat, code));
     check({name, " schedule"}, mismatches == 0,
           $sformatf("%0d cycles differ, first at cycle %0d", mismatches, first_bad));
     check({name, " cal falls"}, cal_fall == CalFallCycle,
           $sformatf("cycle %0d, expected %0d", cal_fall, CalFallCycle));
     check({name, " rdy"}, rdy_rise - cal_fall == SettleCycles,
           $sformatf("%0d cycles after cal, expected %0d", rdy_rise - cal_fall, SettleCycles));
+    check({name, " strobes"}, strobes == SearchStrobes,
+          $sformatf("%0d strobes, expected %0d", strobes, SearchStrobes));
     stop();
+  endtask
+
+  // One stored-code start
+  // The offset is set so that a search would give the mirrored code instead.
+  task automatic start_stored(input logic [4:0] value);
+    int mismatches, cal_fall, rdy_rise, first_bad;
+    string name;
+    offset_lsb = 15.8 - real'(value);
+    load = 1'b1;
+    code_in = value;
+    start_between_edges();
+    follow_stored(StoredRdyCycle + ReleaseEdge + 8, value, mismatches, cal_fall, rdy_rise, first_bad);
+    name = $sformatf("stored code %0d", value);
+    check({name, " code"}, code === value, $sformatf("code %0d", code));
+    check({name, " sat low"}, sat === 1'b0, $sformatf("sat %b", sat));
+    check({name, " schedule"}, mismatches == 0,
+          $sformatf("%0d cycles differ, first at cycle %0d", mismatches, first_bad));
+    check({name, " cal falls"}, cal_fall == StoredCalFallCycle,
+          $sformatf("cycle %0d, expected %0d", cal_fall, StoredCalFallCycle));
+    check({name, " rdy"}, rdy_rise == StoredRdyCycle,
+          $sformatf("cycle %0d, expected %0d", rdy_rise, StoredRdyCycle));
+    check({name, " no strobe"}, strobes == 0, $sformatf("%0d strobes", strobes));
+    stop();
+    load = 1'b0;
+    code_in = '0;
+  endtask
+
+  // Supply dip after rdy
+  task automatic dip_after_rdy(input string name, input logic [4:0] held_code, input logic held_sat);
+    int strobes_before = strobes;
+    @(negedge clk);
+    clock_on = 1'b0;
+    #(10 * Period);
+    supply_ok = 1'b0;
+    #(5 * Period);
+    check({"supply dip keeps the code, ", name}, code === held_code && sat === held_sat && rdy === 1'b1
+          && cal === 1'b0, $sformatf("outputs %b", outputs()));
+    supply_ok = 1'b1;
+    #(20 * Period);
+    clock_on = 1'b1;
+    repeat (50) @(posedge clk);
+    #1;
+    check({"no search after the dip, ", name}, code === held_code && sat === held_sat && rdy === 1'b1
+          && cal === 1'b0 && clamp === 1'b0 && strobes == strobes_before,
+          $sformatf("outputs %b, %0d strobes", outputs(), strobes - strobes_before));
+    #(Period / 3);
+    supply_ok = 1'b0;
+    repeat (10) @(posedge clk);
+    #1;
+    check({"low supply with the clock running keeps the code, ", name}, code === held_code
+          && sat === held_sat && rdy === 1'b1 && cal === 1'b0 && clamp === 1'b0
+          && strobes == strobes_before, $sformatf("outputs %b", outputs()));
+    supply_ok = 1'b1;
   endtask
 
   initial begin
     int mismatches, cal_fall, rdy_rise, first_bad;
-    int wrong;
+    int wrong, wrong_cycles;
+    logic [4:0] searched;
 
     // Reset state with EN low
     #(3 * Period);
@@ -180,8 +300,16 @@ module tb_inulo_ctrl;
     // Known offsets of both signs
     calibrate(5.8, 21);
     calibrate(-5.8, 9);
+
+    // Ends of the trim range
     calibrate(15.9, 31);
     calibrate(-15.9, 0);
+    calibrate(40.0, 31);
+    calibrate(-40.0, 0);
+    calibrate(14.8, 30);
+    calibrate(-14.2, 1);
+    calibrate(0.3, 15);
+    calibrate(0.7, 16);
 
     // Every code
     wrong = 0;
@@ -190,11 +318,112 @@ module tb_inulo_ctrl;
         offset_lsb = real'(target) - 15.5 + 0.3;
         start_between_edges();
         follow(RdyCycle + ReleaseEdge + 2, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
-        if (code !== 5'(target) || mismatches != 0) wrong++;
+        if (code !== 5'(target) || sat !== saturated(5'(target)) || mismatches != 0
+            || strobes != SearchStrobes)
+          wrong++;
         stop();
       end
       check("all 32 codes", wrong == 0, $sformatf("%0d codes wrong", wrong));
     end
+
+    // Stored codes
+    start_stored(5'd0);
+    start_stored(5'd31);
+    start_stored(5'd9);
+    start_stored(5'd21);
+    start_stored(5'd1);
+    start_stored(5'd30);
+    start_stored(5'd16);
+
+    // Every stored code
+    wrong = 0;
+    for (int value = 0; value < 32; value++) begin
+      offset_lsb = 15.8 - real'(value);
+      load = 1'b1;
+      code_in = 5'(value);
+      start_between_edges();
+      follow_stored(StoredRdyCycle + ReleaseEdge + 2, 5'(value), mismatches, cal_fall, rdy_rise, first_bad);
+      if (code !== 5'(value) || sat !== 1'b0 || mismatches != 0 || strobes != 0) wrong++;
+      stop();
+    end
+    load = 1'b0;
+    code_in = '0;
+    check("all 32 stored codes", wrong == 0, $sformatf("%0d codes wrong", wrong));
+
+    // load and code_in change after a search
+    offset_lsb = 5.8;
+    start_between_edges();
+    follow(RdyCycle + ReleaseEdge + 2, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
+    for (int step = 0; step < 20; step++) begin
+      #(Period / 3);
+      load = step % 2 == 0;
+      code_in = 5'(3 * step);
+      repeat (5) @(posedge clk);
+    end
+    load = 1'b1;
+    code_in = 5'd3;
+    repeat (10) @(posedge clk);
+    #1;
+    check("load after a search is ignored", code === 5'd21 && sat === 1'b0 && rdy === 1'b1 && cal === 1'b0
+          && clamp === 1'b0 && strobes == SearchStrobes,
+          $sformatf("outputs %b, %0d strobes", outputs(), strobes));
+    stop();
+
+    // The next enable takes the new stored code
+    start_between_edges();
+    follow_stored(StoredRdyCycle + ReleaseEdge + 4, 5'd3, mismatches, cal_fall, rdy_rise, first_bad);
+    check("next enable loads the new code", code === 5'd3 && sat === 1'b0 && mismatches == 0
+          && cal_fall == StoredCalFallCycle && rdy_rise == StoredRdyCycle && strobes == 0,
+          $sformatf("code %0d, %0d cycles differ, %0d strobes", code, mismatches, strobes));
+
+    // code_in, then load, change after a stored start
+    for (int step = 0; step < 10; step++) begin
+      #(Period / 3);
+      code_in = 5'(7 * step + 1);
+      repeat (5) @(posedge clk);
+    end
+    #(Period / 3);
+    load = 1'b0;
+    code_in = 5'd28;
+    repeat (50) @(posedge clk);
+    #1;
+    check("code_in and load after a stored start are ignored", code === 5'd3 && sat === 1'b0
+          && rdy === 1'b1 && cal === 1'b0 && clamp === 1'b0 && strobes == 0,
+          $sformatf("outputs %b, %0d strobes", outputs(), strobes));
+    stop();
+
+    // The next enable searches
+    start_between_edges();
+    follow(RdyCycle + ReleaseEdge + 4, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
+    check("next enable without load searches", code === 5'd21 && mismatches == 0 && cal_fall == CalFallCycle
+          && rdy_rise == RdyCycle && strobes == SearchStrobes,
+          $sformatf("code %0d, %0d cycles differ, %0d strobes", code, mismatches, strobes));
+    stop();
+    code_in = '0;
+
+    // load and code_in change during the search
+    // Start reads load low on the third edge, and both change on every cycle after it.
+    offset_lsb = -5.8;
+    start_between_edges();
+    fork
+      follow(RdyCycle + ReleaseEdge + 4, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
+      begin
+        repeat (ReleaseEdge + 1) @(posedge clk);
+        for (int cycle = 0; cycle < RdyCycle + 2; cycle++) begin
+          #(Period / 4);
+          load = cycle % 3 != 0;
+          code_in = 5'(cycle);
+          @(posedge clk);
+        end
+      end
+    join
+    check("load during the search is ignored", code === 5'd9 && sat === 1'b0 && mismatches == 0
+          && cal_fall == CalFallCycle && rdy_rise == RdyCycle && strobes == SearchStrobes,
+          $sformatf("code %0d, %0d cycles differ, first at cycle %0d, %0d strobes", code, mismatches,
+                    first_bad, strobes));
+    stop();
+    load = 1'b0;
+    code_in = '0;
 
     // EN drops in the middle of the search
     offset_lsb = 5.8;
@@ -214,6 +443,20 @@ module tb_inulo_ctrl;
           && rdy_rise == RdyCycle, $sformatf("code %0d, %0d cycles differ", code, mismatches));
     stop();
 
+    // EN drops during a stored-code settle
+    load = 1'b1;
+    code_in = 5'd25;
+    start_between_edges();
+    repeat (ReleaseEdge + 8) @(posedge clk);
+    #(Period / 3);
+    en = 1'b0;
+    #1;
+    count_unknown();
+    check("en drop resets a stored start at once", at_reset_state(), $sformatf("outputs %b", outputs()));
+    load = 1'b0;
+    code_in = '0;
+    #(5 * Period);
+
     // bias_ok drops after rdy, then returns
     offset_lsb = 1.4;
     start_between_edges();
@@ -231,25 +474,34 @@ module tb_inulo_ctrl;
           $sformatf("code %0d, %0d cycles differ", code, mismatches));
     stop();
 
-    // Supply dip after rdy with the clock stopped
+    // Supply dip after rdy, searched code
     offset_lsb = -5.8;
     start_between_edges();
     follow(RdyCycle + ReleaseEdge + 2, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
-    @(negedge clk);
-    clock_on = 1'b0;
-    #(10 * Period);
-    supply_ok = 1'b0;
-    #(5 * Period);
-    check("supply dip keeps the code", code === 5'd9 && rdy === 1'b1 && cal === 1'b0,
-          $sformatf("outputs %b", outputs()));
-    supply_ok = 1'b1;
-    #(20 * Period);
-    clock_on = 1'b1;
-    repeat (50) @(posedge clk);
-    #1;
-    check("no search after the dip", code === 5'd9 && rdy === 1'b1 && cal === 1'b0 && clamp === 1'b0,
-          $sformatf("outputs %b", outputs()));
+    dip_after_rdy("code 9", 5'd9, 1'b0);
     stop();
+
+    // Supply dip after rdy, saturated search
+    offset_lsb = 17.2;
+    start_between_edges();
+    follow(RdyCycle + ReleaseEdge + 2, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
+    check("sat high before the dip", code === 5'd31 && sat === 1'b1 && rdy === 1'b1,
+          $sformatf("outputs %b", outputs()));
+    dip_after_rdy("code 31 with sat", 5'd31, 1'b1);
+    stop();
+
+    // Supply dip after rdy, stored code
+    offset_lsb = -5.8;
+    load = 1'b1;
+    code_in = 5'd21;
+    start_between_edges();
+    follow_stored(StoredRdyCycle + ReleaseEdge + 2, 5'd21, mismatches, cal_fall, rdy_rise, first_bad);
+    check("stored code before the dip", code === 5'd21 && sat === 1'b0 && rdy === 1'b1 && mismatches == 0,
+          $sformatf("outputs %b", outputs()));
+    dip_after_rdy("stored code 21", 5'd21, 1'b0);
+    stop();
+    load = 1'b0;
+    code_in = '0;
 
     // Supply low during the search
     offset_lsb = 3.6;
@@ -263,9 +515,65 @@ module tb_inulo_ctrl;
     supply_ok = 1'b1;
     repeat (RdyCycle + 4) @(posedge clk);
     #1;
-    check("search after the supply returns", code === 5'd19 && rdy === 1'b1 && cal === 1'b0,
+    check("search after the supply returns", code === 5'd19 && sat === 1'b0 && rdy === 1'b1 && cal === 1'b0,
           $sformatf("outputs %b", outputs()));
     stop();
+
+    // Supply low during a stored-code settle
+    offset_lsb = 5.8;
+    load = 1'b1;
+    code_in = 5'd6;
+    start_between_edges();
+    repeat (ReleaseEdge + 8) @(posedge clk);
+    #(Period / 3);
+    supply_ok = 1'b0;
+    repeat (3) @(posedge clk);
+    #1;
+    check("low supply holds the stored hand-over", cal === 1'b1 && clamp === 1'b1 && code === 5'd6
+          && rdy === 1'b0 && sat === 1'b0 && strobe === 1'b0, $sformatf("outputs %b", outputs()));
+    load = 1'b0;
+    code_in = 5'd27;
+    repeat (30) @(posedge clk);
+    #1;
+    check("stored code kept while the supply is low", cal === 1'b1 && clamp === 1'b1 && code === 5'd6
+          && rdy === 1'b0 && strobes == 0, $sformatf("outputs %b, %0d strobes", outputs(), strobes));
+    @(negedge clk);
+    #(Period / 4);
+    supply_ok = 1'b1;
+    time_hand_over(HandOverAfterSupply + SettleCycles + 4, 5'd6, cal_fall, rdy_rise, wrong_cycles);
+    check("stored code handed over after the supply returns", code === 5'd6 && sat === 1'b0
+          && rdy === 1'b1 && wrong_cycles == 0 && cal_fall == HandOverAfterSupply
+          && rdy_rise - cal_fall == SettleCycles && strobes == 0,
+          $sformatf("cal falls at edge %0d, rdy at edge %0d, %0d cycles wrong, %0d strobes", cal_fall,
+                    rdy_rise, wrong_cycles, strobes));
+    stop();
+
+    // Supply low from the enable with a stored code
+    load = 1'b1;
+    code_in = 5'd30;
+    supply_ok = 1'b0;
+    @(negedge clk);
+    #(Period / 4);
+    strobes = 0;
+    en = 1'b1;
+    bias_ok = 1'b1;
+    repeat (10) @(posedge clk);
+    #1;
+    check("stored code loaded and held while the supply is low", cal === 1'b1 && clamp === 1'b1
+          && code === 5'd30 && rdy === 1'b0 && sat === 1'b0, $sformatf("outputs %b", outputs()));
+    load = 1'b0;
+    code_in = 5'd2;
+    @(negedge clk);
+    #(Period / 4);
+    supply_ok = 1'b1;
+    time_hand_over(HandOverAfterSupply + SettleCycles + 4, 5'd30, cal_fall, rdy_rise, wrong_cycles);
+    check("stored code handed over once the supply is good", code === 5'd30 && sat === 1'b0
+          && rdy === 1'b1 && wrong_cycles == 0 && cal_fall == HandOverAfterSupply
+          && rdy_rise - cal_fall == SettleCycles && strobes == 0,
+          $sformatf("cal falls at edge %0d, rdy at edge %0d, %0d cycles wrong, %0d strobes", cal_fall,
+                    rdy_rise, wrong_cycles, strobes));
+    stop();
+    code_in = '0;
 
     // Power-up with EN tied high, registers in an arbitrary state
     // The registers are loaded with a calibrated state while the bias is still down, as after a power
@@ -275,6 +583,8 @@ module tb_inulo_ctrl;
     en = 1'b1;
     dut.phase = dut.Done;
     dut.rdy = 1'b1;
+    dut.sat = 1'b1;
+    dut.stored = 1'b1;
     dut.cal = 1'b0;
     dut.clamp = 1'b0;
     dut.code = 5'd21;
@@ -285,6 +595,7 @@ module tb_inulo_ctrl;
     count_unknown();
     check("power-up resets", at_reset_state(), $sformatf("outputs %b", outputs()));
     offset_lsb = -9.3;
+    strobes = 0;
     bias_ok = 1'b1;
     repeat (10) @(posedge clk);
     #1;
@@ -292,8 +603,8 @@ module tb_inulo_ctrl;
     supply_ok = 1'b1;
     repeat (RdyCycle + 4) @(posedge clk);
     #1;
-    check("search after power-up", code === 5'd6 && rdy === 1'b1 && cal === 1'b0,
-          $sformatf("outputs %b", outputs()));
+    check("search after power-up", code === 5'd6 && sat === 1'b0 && rdy === 1'b1 && cal === 1'b0
+          && strobes == SearchStrobes, $sformatf("outputs %b, %0d strobes", outputs(), strobes));
     stop();
 
     // Code held after rdy
@@ -304,8 +615,21 @@ module tb_inulo_ctrl;
     cmp = 1'b1;
     repeat (200) @(posedge clk);
     #1;
-    check("code held after rdy", code === 5'd21 && rdy === 1'b1 && cal === 1'b0 && clamp === 1'b0
-          && strobe === 1'b0, $sformatf("outputs %b", outputs()));
+    check("code held after rdy", code === 5'd21 && sat === 1'b0 && rdy === 1'b1 && cal === 1'b0
+          && clamp === 1'b0 && strobe === 1'b0, $sformatf("outputs %b", outputs()));
+    stop();
+
+    // sat held after rdy
+    offset_lsb = -15.9;
+    start_between_edges();
+    follow(RdyCycle + ReleaseEdge + 2, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
+    searched = code;
+    offset_lsb = 12.0;
+    cmp = 1'b0;
+    repeat (200) @(posedge clk);
+    #1;
+    check("sat held after rdy", searched === 5'd0 && code === 5'd0 && sat === 1'b1 && rdy === 1'b1
+          && cal === 1'b0 && strobes == SearchStrobes, $sformatf("outputs %b", outputs()));
     stop();
 
     check("no unknown output after reset", unknown_after_reset == 0,
