@@ -27,7 +27,7 @@ rclk clks clk 1k
 
 .control
 save v(vout) v(rdy) v(xdut.cal) v(xdut.ok) v(xdut.bias_ok) v(code0) v(code1) v(code2) v(code3) v(code4) v(sat)
-tran 20n 160u 0 20n
+tran 20n 160u 0 100n
 let half = 0.9
 
 * before the dip

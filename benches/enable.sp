@@ -32,7 +32,7 @@ rclk clkg clk 1k
 
 .control
 save v(vout) v(en) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 20n 300u 0 20n
+tran 20n 300u 0 100n
 let half = 0.5*v(en)[length(v(en))-1]
 meas tran vout_first avg v(vout) from=130u to=140u
 meas tran vout_off_max max v(vout) from=150u to=170u

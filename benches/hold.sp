@@ -33,7 +33,7 @@ rclk clks clk 1k
 
 .control
 save v(en) v(xdut.cal) v(pin_ua)
-tran 20n 190u 0 20n
+tran 20n 190u 0 100n
 let half = 0.5*v(en)[length(v(en))-1]
 meas tran t_en when v(en)=half rise=1
 meas tran t_cal when v(xdut.cal)=half fall=1

@@ -40,7 +40,7 @@ rclk clks clk 1k
 * operating point has the pass on and VOUT at the supply.
 .ic v(vout)=0 v(xcore.vg)={vdd}
 
-.tran 20n {t_end} 0 20n
+.tran 20n {t_end} 0 100n
 * probes for the windows, which .control cannot read as parameters
 vwindow_stop window_stop 0 {t_stop}
 vwindow_period window_period 0 {period}

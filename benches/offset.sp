@@ -32,7 +32,7 @@ rclk clkg clk 1k
 
 .control
 save v(vout) v(en) v(rdy) v(sat) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 20n 100u 0 20n
+tran 20n 100u 0 100n
 let half = 0.5*v(en)[length(v(en))-1]
 meas tran t_en when v(en)=half rise=1
 meas tran t_rdy when v(rdy)=half rise=1

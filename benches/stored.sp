@@ -60,7 +60,7 @@ bin4 code_in4 0 v = v(held4)*(1 - v(fixed)) + {vdd}*v(all)
 
 .control
 save v(vout) v(en) v(load) v(rdy) v(sat) v(xdut.cal) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 20n 220u 0 20n
+tran 20n 220u 0 100n
 wrdata stored.txt v(en) v(xdut.cal) v(rdy) v(vout) v(load)
 let half = 0.5*v(en)[length(v(en))-1]
 

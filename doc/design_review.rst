@@ -265,9 +265,11 @@ otherwise, and every bench there runs on the drawn cells extracted.
        nothing once ``rdy`` is high. A power cycle takes the bias down and resets every register. The datasheet
        says that the clock must run whenever EN rises.
      - ``brownout`` bench at every corner, 50 and 200 uA: rows ``brownout_recovery``, ``brownout_code`` and
-       ``brownout_rdy``. The ``ramp`` bench still calibrates from 0 V. The controller's testbench covers a dip
-       after ``rdy`` with the clock stopped, a low supply during the search, and a power-up with the registers
-       loaded with a calibrated state while the bias is down.
+       ``brownout_rdy``, and ``brownout_sat`` once ``sat`` was added. The ``ramp`` bench still calibrates from
+       0 V. The controller's testbench covers a dip after ``rdy`` with the clock stopped, after a search that
+       ended at 9 and one that ended at 31 with ``sat`` high, and after a start from a stored code; a low supply
+       during the search and before ``rdy`` with a stored code; and a power-up with the registers loaded with a
+       calibrated state while the bias is down.
    * - R15
      - With EN tied to VDD and a supply ramp of 1 to 10 ms the search runs below 1.62 V on a supply still
        rising, which no row covered, and the datasheet said the search never runs on a rising supply.
@@ -319,3 +321,46 @@ otherwise, and every bench there runs on the drawn cells extracted.
      - layout fault
      - None needed in the product: LVS catches it.
      - Planted fault ``fb_tap_moved`` in ``signoff/core.toml``.
+
+Test and restart modes
+----------------------
+
+The macro's pins were read against what an integrator of an always-on regulator and a production test need
+(R19 to R21). The offset bench showed the first on the drawn macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - With 25 mV of offset at the input, past the 16 mV trim range, the search ends cleanly at code 0 or 31 and
+       leaves 13 to 16 mV at VOUT, and nothing tells the chip.
+     - silent error
+     - ``sat`` rises with ``rdy`` when the search ended at code 0 or 31 with every decision the same way. The
+       datasheet's error budget holds only with ``sat`` low.
+     - ``offset`` bench, a source in series with the FB-side input gates of the extracted first stage at tt and
+       both extreme corners: rows ``offset_small_error`` and ``offset_small_sat`` at +-7 mV, ``offset_large_code``,
+       ``offset_large_sat`` and ``offset_large_rdy`` at +-25 mV. Row ``sat_after_search`` on the 20 mismatch
+       samples of ``main``. The controller's testbench checks ``sat`` at both ends, at codes 1 and 30, and over
+       all 32 codes; planted fault ``sat_last_decision``.
+   * - R20
+     - A production test cannot read the code that the search found, so neither the untrimmed offset of a part
+       nor the trim on silicon can be measured.
+     - untestable
+     - ``code0`` to ``code4`` drive the trim code in use through ``io_buf`` cells, valid while ``rdy`` is high;
+       ``load`` with any ``code_in`` sets a code for test.
+     - ``main``, ``brownout``, ``enable`` and ``offset`` read the code from these pins. The ``stored`` bench
+       loads codes 0 and 31: row ``trim_span_output``, at least 32 mV each side at VOUT.
+   * - R21
+     - Every enable pays the whole search, 53 to 56 us to regulation, even when the code is known.
+     - slow restart
+     - With ``load`` high as the controller leaves reset, it applies ``code_in`` and hands over on the next edge.
+     - ``stored`` bench at every corner, from the code that the search found at the same corner: rows
+       ``stored_code_error``, ``stored_code_match`` (within 0.5 mV of the search's error),
+       ``stored_code_regulation_time`` (30 us) and ``stored_code_rdy_after_regulation``. The controller's testbench
+       loads seven codes and all 32, and changes ``load`` and ``code_in`` during a search and after ``rdy``.

@@ -250,8 +250,19 @@ def enable_curves(folder, corners):
     times, values = read_waveforms(os.path.join(path, "enable.txt"), names)
     conditions, load = run_conditions(path)
     print(f"  main tt: {len(times)} points to {times[-1] * 1e6:.0f} us, VOUT ends at {values['vout'][-1]:.4f} V")
-    return {"times": times, "values": values, "view": view([path]),
-            "conditions": f"{conditions}, {load * 1e6:g} uA"}
+    return {"times": times, "values": values, "view": view([path]), "names": names,
+            "title": f"Enable, {conditions}, {load * 1e6:g} uA"}
+
+
+def stored_curves(folder, corners):
+    """A search, then starts from the stored code and from codes 0 and 31, at tt."""
+    path = os.path.join(folder, "tt")
+    names = ("en", "cal", "rdy", "vout", "load")
+    times, values = read_waveforms(os.path.join(path, "stored.txt"), names)
+    conditions, load = run_conditions(path)
+    print(f"  stored tt: {len(times)} points to {times[-1] * 1e6:.0f} us, VOUT ends at {values['vout'][-1]:.4f} V")
+    return {"times": times, "values": values, "view": view([path]), "names": ("en", "load", "cal", "rdy", "vout"),
+            "title": f"Search, stored code, codes 0 and 31, {conditions}, {load * 1e6:g} uA"}
 
 
 # drawing
@@ -316,15 +327,16 @@ def draw_trim(data, path, source):
 
 def draw_enable(data, path, source):
     fig = figure()
-    names = ("en", "cal", "rdy", "vout")
-    panels = fig.subplots(4, 1, sharex=True, gridspec_kw={"height_ratios": (1, 1, 1, 3)})
+    names = data["names"]
+    ratios = tuple(3 if name == "vout" else 1 for name in names)
+    panels = fig.subplots(len(names), 1, sharex=True, gridspec_kw={"height_ratios": ratios})
     times = [time * 1e6 for time in data["times"]]
     for axes, name in zip(panels, names):
         axes.plot(times, data["values"][name], linewidth=0.8, color="black" if name == "vout" else "tab:blue")
         axes.set_ylabel(f"{name.upper()} (V)" if name == "vout" else name, fontsize=8)
         axes.grid(True, linewidth=0.3)
         axes.tick_params(labelsize=7)
-    panels[0].set_title(f"Enable, {data['conditions']}, {data['view']}", fontsize=10)
+    panels[0].set_title(f"{data['title']}, {data['view']}", fontsize=10)
     panels[-1].set_xlabel("time (us)")
     finish(fig, path, source)
 
@@ -336,6 +348,7 @@ PLOTS = (
     ("psrr", "psrr.png", psrr_curves, draw_psrr),
     ("trim", "trim_transfer.png", trim_curves, draw_trim),
     ("main", "enable.png", enable_curves, draw_enable),
+    ("stored", "stored.png", stored_curves, draw_enable),
 )
 
 # Line and load regulation of the model across the codes are drawn by make model-sweeps, from the model bench's runs.

@@ -78,9 +78,17 @@ def make_main(folder):
             handle.write(" ".join(f"{t:.6e} {value:.6e}" for value in (1.8, 0.0, 1.8 * (k > 2), 0.3 * k)) + "\n")
 
 
+def make_stored(folder):
+    path = make_run(folder, "tt")
+    with open(os.path.join(path, "stored.txt"), "w") as handle:
+        for k in range(5):
+            t = k * 1e-6
+            handle.write(" ".join(f"{t:.6e} {value:.6e}" for value in (1.8, 0.0, 1.8 * (k > 2), 0.3 * k, 1.8)) + "\n")
+
+
 def make_spec(root):
     for bench, maker in (("stab", lambda f: make_stab(f, "ff_hot_iload_50u_temp_105")), ("psrr", make_psrr),
-                         ("trim", make_trim), ("main", make_main)):
+                         ("trim", make_trim), ("main", make_main), ("stored", make_stored)):
         folder = os.path.join(root, bench)
         os.makedirs(folder)
         maker(folder)
@@ -262,13 +270,14 @@ def test_empty_bench_folder_fails(tmp_path):
 # the script
 
 def test_script_draws_every_curve(tmp_path):
-    print("a whole fake spec folder gives four PNGs")
+    print("a whole fake spec folder gives five PNGs")
     make_spec(str(tmp_path))
     shutil.rmtree(PLOT_OUT, ignore_errors=True)
     result = run_script(str(tmp_path), "--out", PLOT_OUT)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert sorted(os.listdir(PLOT_OUT)) == ["enable.png", "loop_gain.png", "psrr.png", "trim_transfer.png"]
+    assert sorted(os.listdir(PLOT_OUT)) == ["enable.png", "loop_gain.png", "psrr.png", "stored.png",
+                                            "trim_transfer.png"]
     assert "not drawn: the model's line and load regulation" in result.stdout
 
 

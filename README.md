@@ -21,7 +21,8 @@ Design", section 3.1, with a series RC from the pass gate to VDD that damps the 
              (folding nodes)            V1 <----------- miller_cap (Cc, 8 pF) <----------+
                                         V1, VT --> sa_latch --> cmp
   VDD, VREF, bias_ok --> supply_ok --> ok (to the logic)
-  CLK, EN, bias_ok, ok, cmp --> inulo_logic (I/O buffers, bridges, controller) --> cal, clamp, strobe, d0..d4, rdy
+  CLK, EN, bias_ok, ok, cmp, LOAD, CODE_IN --> inulo_logic (I/O buffers, bridges, controller)
+                                          --> cal, clamp, strobe, d0..d4 (to the core); RDY, SAT, CODE (out)
 ```
 
 | Cell | Contents | View in sign-off |
@@ -51,6 +52,13 @@ and the clamp, the latch and the Miller capacitor's inner plate use VPM with no 
 | `en` | input | CMOS level on vdd; low holds the output off and resets the controller |
 | `clk` | input | calibration clock, 0.8 to 1.2 MHz (1 MHz nominal); it must run whenever EN rises and may stop once `rdy` is high |
 | `rdy` | output | high 16 cycles after calibration ends, once VOUT is in regulation |
+| `sat` | output | high with `rdy` when the search ended at code 0 or 31, every decision the same way: the offset is at or past the trim range |
+| `code0` to `code4` | output | the trim code in use, `code0` the LSB; valid while `rdy` is high, and held with the clock stopped |
+| `load` | input | high as EN rises: start from `code_in` instead of searching |
+| `code_in0` to `code_in4` | input | the code that `load` applies, `code_in0` the LSB |
+
+`load` and `code_in` are read once, on the first clock edge after the reset's release, and must hold still from
+before EN rises until `rdy`. Changes after that wait for the next enable.
 
 ## Enable and calibration
 
@@ -70,6 +78,21 @@ which resets every register whatever state it powered up in.
 With EN tied to VDD, the search starts once VDD is above the release level of `supply_ok`. On a ramp of 1 ms or
 longer the search runs on a supply still rising just above that level, and on a ramp of 10 ms or longer the supply
 is practically at that level throughout; both leave the same error as an enable.
+
+## Modes
+
+| Mode | `load` | What happens after the release | EN to regulation | EN to `rdy` |
+|---|---|---|---|---|
+| Search | low | bias wait, five decisions, hand-over, `rdy` 16 cycles later; `code` and `sat` report the result | 54 to 56 us | 66.5 to 67.5 us |
+| Stored code | high | `code_in` applied on the first edge, hand-over on the next, `rdy` 16 cycles later | 7.1 to 9.9 us | 20.5 to 21.5 us |
+| Test | high | as a stored code, with any code: 15 gives the untrimmed offset, 0 and 31 the ends of the trim | as stored | as stored |
+
+The times are at 1 MHz over the three corners, from the `main` and `stored` benches. In the search, `sat` rises
+with `rdy` only when every decision went the same way, which a part whose offset lies inside the trim range never
+does; the error after calibration is then not bounded by half a step. With a stored code `sat` stays low. You can
+store `code` once `rdy` is high and restart from it with `load` high, which skips the search and lands on the same
+output. Once `rdy` is high every mode keeps `code`, `sat` and `rdy` through a supply dip that the regulator rides
+through, as in the search.
 
 ## Layout
 
@@ -182,6 +205,7 @@ Both end SIGNOFF PASS, and `signoff/pending`, which CI prints, is empty. The pla
 | `no_damping` | Rdmp-Cdmp left out of `ea_stage2` | row `phase_margin` |
 | `narrow_rdac` | Rdac drawn 0.35 um wide in `bias_ref`, its schematic and its layout, which halves the trim step | row `model_trim_span` on the model bench |
 | `cmp_sense` | the controller reads the latch's output with the wrong sense | the controller's testbench |
+| `sat_last_decision` | `sat` taken from the first and last decisions alone, so it also rises at 14 codes inside the range | the controller's testbench |
 | `cc_plates_turned` | Cc's plates turned round in the layout script | LVS of `miller_cap` |
 | `fb_tap_moved` | FB tapped between the third and fourth divider units in the layout script | LVS of `pass_fb` |
 
@@ -210,13 +234,13 @@ On a fresh machine, from the repository root:
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `trim_dac.spice` is written by `tools/gen_trim_dac.py` |
 | `layout/` | `devices.py`, the device functions; one klayout.db script per drawn cell; `draw.py`, which writes them; `render.py`, which draws the picture |
-| `benches/` | ngspice decks, one figure family each, and `loopgain.py`, which reads the stability sweeps |
+| `benches/` | ngspice decks, one figure family each; `loopgain.py`, which reads the stability sweeps; `offset.py`, which puts an offset source at the input pair's FB-side gates of the extracted first stage and runs `offset.sp` |
 | `rtl/` | the calibration controller, its co-simulation wrapper and its testbench |
 | `model/` | the small-signal model in Python (numpy, scipy, control), and the Verilog-A model (`*.va`) with its fitting bench |
 | `flow/` | the controller's OpenROAD flow script, its constraints and its report reader |
 | `tools/` | the trim DAC's netlist writer, the datasheet's plot script and its table reader |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `tests/cases/` | pytest cases for the model and the measurement scripts |
+| `tests/cases/` | pytest cases for the model, the measurement scripts and the offset bench's rewrite |
 | `tests/faults/` | the planted faults, each a patch that sign-off applies to a copy |
 | `doc/design_review.rst` | findings of the design reviews and the test that covers each |
 | `doc/datasheet.md` | the datasheet, with its curves in `doc/*.png` |

@@ -21,6 +21,10 @@ the pass gate to VDD that damps the inner loop.
 | `en` | input | CMOS level on vdd; low holds the output off and resets the controller |
 | `clk` | input | calibration clock, 0.8 to 1.2 MHz; it must run whenever EN rises, and may stop once `rdy` is high |
 | `rdy` | output | high 16 cycles after calibration ends, once VOUT is in regulation |
+| `sat` | output | high with `rdy` when the search ended at code 0 or 31 with every decision the same way |
+| `code0` to `code4` | output | the trim code in use, `code0` the LSB; valid while `rdy` is high, held with the clock stopped |
+| `load` | input | high as EN rises to start from `code_in` without a search |
+| `code_in0` to `code_in4` | input | the code that `load` applies, `code_in0` the LSB |
 
 ## Operating conditions
 
@@ -62,6 +66,30 @@ If you tie EN to VDD, the search starts once VDD passes the supply detector's re
 ramp of 1 ms or longer the search runs on a supply that is still rising, just above that level, and on a ramp of
 10 ms or longer the supply is practically at the release level throughout the search. Both end with the same error
 as an enable.
+
+## Modes
+
+| Mode | Set up before EN rises | After the release | EN to regulation | EN to `rdy` |
+|---|---|---|---|---|
+| Search | `load` low | 32-cycle bias wait, five decisions, hand-over, `rdy` 16 cycles later | 53 to 56 us | 66.5 to 67.5 us |
+| Stored code | `load` high, `code_in` = a code that `code` gave | `code_in` applied on the first edge, hand-over on the next, `rdy` 16 cycles later | 7.1 to 9.9 us | 20.5 to 21.5 us |
+| Test | `load` high, any `code_in` | as a stored code; 15 gives the untrimmed offset, 0 and 31 the ends of the trim | as stored | as stored |
+
+![Search, then starts from the stored code and from codes 0 and 31, at tt](stored.png)
+
+`load` and `code_in` are read once, on the first clock edge after the reset's release, so they must hold still from
+before EN rises until `rdy`. A change after that waits for the next enable. To restart from a stored code, read
+`code` once `rdy` is high, keep it in the always-on domain, and raise `load` with that code on `code_in` before the
+next enable. The macro then lands on the output that the search gave, in a third of the time, and `sat` stays low.
+A low supply before `rdy` holds the pass off and keeps the stored code, which is handed over once the supply
+detector reports the supply back. Once `rdy` is high every mode keeps `code`, `sat` and `rdy` through a supply dip
+that the regulator rides through.
+
+In the search, `sat` rises with `rdy` when every decision went the same way, that is when the search ended at code 0
+or 31. A part whose offset lies inside the trim range never does this, so `sat` high means that the offset is at or
+past the end of the range and that the error after calibration is no longer bounded by half a step (error budget
+below). With 25 mV at the input, past the 16 mV range, the search ends at the end code, raises `sat` and `rdy`,
+and leaves about 13 to 16 mV at VOUT.
 
 ## Electrical characteristics
 
@@ -136,7 +164,9 @@ of the temperature range and used at the other carries the drift of the offset a
 | Load regulation, 50 to 200 uA | 0.05 mV at most | `signoff run`, model bench, model |
 
 The reference's own error is outside the macro and not in this table. The sum of the worst parts stays well inside
-the specification's +-10 mV.
+the specification's +-10 mV. The budget holds only while the offset lies inside the trim range, which is what `sat`
+low tells you: with `sat` high the search residual is no longer half a step but the part of the offset beyond the
+range, twice that at VOUT.
 
 ## Curves
 

@@ -362,3 +362,21 @@ plate's substrate capacitance sits on VOUT.
 The fault `narrow_rdac` changed the schematic alone. Once bias_ref ran from its extracted layout, the trim range
 did not move (16.68 mV at tt with and without the fault). The patch now narrows the drawn segments as well, LVS
 still matches, and the model's trim range falls to 7.96 mV.
+
+## No controller in the first offset run
+
+The offset bench builds its own deck around the extracted cells, and its first run included `inulo_logic.spice` as
+it is, with `$ROOT` in the co-simulation's path. Only sign-off's own deck runs fill that in, so ngspice could not
+open the controller, said so once, and ran on with every controller output at 0: `cal` never rose, VOUT came up at
+once and `rdy` never did. The script now reads the project's includes in with `$ROOT` made absolute, as sign-off
+does, and fails on "unable to open".
+
+## The co-simulated clock cost most of the ramp's time steps
+
+The six 1 ms ramps of row `ramp_residual` took 15 to 18 minutes each in the last whole run of `bash .ci/run`. The
+same deck at tt, -20 C, run with ngspice outside sign-off, wrote 155 500 time points, 90 per microsecond while VDD was still near 0 V, almost all of them
+around the clock's edges, although the controller is held in reset there and its co-simulated model ignores the
+supply. The ramp, ramp-hold, enable, offset and stored benches now gate the clock with `rdy`, as you may in
+standby, and on a rising supply the gate also waits for about 1 V. With a 100 ns step limit in place of 20 ns, the
+same run wrote 61 200 points and gave the same error (-0.004 mV) and release level (1.493 V). On the `main` deck
+the 100 ns limit took a tt run from 17 800 to 11 800 points with every figure the same to the printed digit.

@@ -22,13 +22,14 @@ timing sessions' logs in `build/flow/timing/`.
 | `clk` | 1000 ns (1 MHz), uncertainty 0.1 ns |
 | Derate | 5% early and late, on cells and nets |
 | `cmp` | input delay 0 to 200 ns |
+| `load`, `code_in` | input delay 0 to 200 ns; they hold still from before EN rises until `rdy` |
 | Outputs | output delay 0 to 200 ns, 10 fF load |
-| `en`, `bias_ok` | 100 ns bound into the reset synchroniser, no removal check |
+| `en`, `bias_ok`, `supply_ok` | 100 ns bound into their synchronisers, no hold or removal check |
 | Input drive | sky130_fd_sc_hd__buf_4 |
 | Hold margin of the flow's repair | 0.2 ns |
 
-`en` and `bias_ok` only clear the two-stage reset synchroniser, which releases on a clock edge, so they are timed
-against a fixed bound instead of the clock. The synchroniser's output, which clears the rest of the registers, is
+`en` and `bias_ok` only clear the two-stage reset synchroniser, which releases on a clock edge, and `supply_ok`
+enters a two-stage synchroniser of its own, so they are timed against a fixed bound instead of the clock. The synchroniser's output, which clears the rest of the registers, is
 timed as usual, with recovery and removal checks.
 
 ## Corners
@@ -43,24 +44,25 @@ wires with the platform's OpenRCX rules, which have one nominal set and no RC co
 | fast | sky130_fd_sc_hd__ff_n40C_1v95 | setup and hold slack |
 | typical | sky130_fd_sc_hd__tt_025C_1v80 | power |
 
-The power is an estimate. Every input but the clock makes 0.1 transitions per clock period, and the timer
-propagates activity to the inner nets. After calibration the controller holds its code and only the clock
+The power is an estimate. Every input but the clock, `load` and `code_in` makes 0.1 transitions per clock period,
+`load` and `code_in` make none, and the timer propagates activity to the inner nets. After calibration the controller holds its code and only the clock
 toggles, so the figure is high for a part in regulation.
 
 ## Results
 
-From `signoff sim signoff/inulo.toml flow` with the files in this folder (NUM_CORES = 2, OR_SEED = 7):
+From `make flow`, the command that the sign-off bench `flow` runs, with the files in this folder (NUM_CORES = 2,
+OR_SEED = 7):
 
 | Figure | Result | Limit |
 |---|---|---|
 | `route_violations` | 0 | 0 |
-| `setup_slack_ns` | 99.844 ns | 0 |
+| `setup_slack_ns` | 99.402 ns | 0 |
 | `hold_slack_ns` | 0.199 ns | 0 |
-| `cells` | 132 | |
-| `area_um2` | 1421.4 um2 | |
-| `power_uw` | 1.685 uW, estimate | |
+| `cells` | 229 | |
+| `area_um2` | 2123.3 um2 | |
+| `power_uw` | 5.157 uW, estimate | |
 
-The worst setup slack is on the 100 ns bound from `en` at the slow Liberty. The worst clocked setup path has
-796.6 ns of slack at the slow Liberty. The worst hold slack is the removal check of `code[1]` against the
-synchroniser's second stage at the fast Liberty. Synthesis gives 115 cells, 26 of them registers, and the flow adds
-clock and repair buffers.
+The worst setup slack is on the 100 ns bound from `supply_ok` at the slow Liberty. The worst clocked setup path,
+from `code_in[4]` to `code[4]`, has 795.8 ns of slack at the slow Liberty. The worst hold slack is at the fast
+Liberty, 0.199 ns, the margin that the flow's repair leaves. Synthesis gives 191 cells, 27 of them registers, and
+the flow adds clock and repair buffers.
