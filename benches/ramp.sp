@@ -16,15 +16,16 @@ bload vout 0 i = {iload}*tanh(max(v(vout), 0)/0.02)
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=387 l=387
 
 * supply from 0 V in tramp, EN tied to it, clock buffered on the same supply and held while rdy is high
-* The gate also holds the clock until the supply passes about 1 V. Below that the controller is reset, and in
-* co-simulation its clock would only cost time steps.
+* The clock starts as the supply passes 1.3 V, below every corner's release level (1.48 V at the lowest). Until
+* its first edges the controller stays in reset, and its co-simulated model ignores the supply, so an earlier
+* clock would only cost time steps.
 * The supply is 0 V at the operating point, so the run starts from the unpowered state.
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ren vdd en 1k
 vrefs vrefs 0 0.6
 rref vrefs vref 10k
 cref vref 0 1p
-vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+vclks clks 0 pulse(0 {vdd} {tramp*1.3/vdd + 0.5u} 2n 2n 498n 1u)
 xclkin vdd 0 clks clkn io_inv
 xclkout vdd 0 clkn clko io_inv
 xgate vdd 0 clko rdy clkg clock_gate

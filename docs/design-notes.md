@@ -376,7 +376,8 @@ does, and fails on "unable to open".
 The six 1 ms ramps of row `ramp_residual` took 15 to 18 minutes each in the last whole run of `bash .ci/run`. The
 same deck at tt, -20 C, run with ngspice outside sign-off, wrote 155 500 time points, 90 per microsecond while VDD was still near 0 V, almost all of them
 around the clock's edges, although the controller is held in reset there and its co-simulated model ignores the
-supply. The ramp, ramp-hold, enable, offset and stored benches now gate the clock with `rdy`, as you may in
-standby, and on a rising supply the gate also waits for about 1 V. With a 100 ns step limit in place of 20 ns, the
+supply. The ramp-hold, enable, offset and stored benches now hold the clock while `rdy` is high, as you may in
+standby, and the ramp bench also starts its clock only as the supply passes 1.3 V, below every corner's release
+level. With the clock started at 1.2 V, held while `rdy` is high, and a 100 ns step limit in place of 20 ns, the
 same run wrote 61 200 points and gave the same error (-0.004 mV) and release level (1.493 V). On the `main` deck
 the 100 ns limit took a tt run from 17 800 to 11 800 points with every figure the same to the printed digit.
