@@ -120,8 +120,8 @@ Top row, left to right, `ea_stage1`, `trim_dac`, `ea_stage2` and `miller_cap`; b
 | `io_buf` | 20 um2 | 100 um2 | |
 
 The areas are `CELL.area_um2` of `signoff run signoff/core.toml`, where each budget is a row. The leaf cells add up to
-0.0387 mm2 as the macro uses them (14 `io_buf` and 7 `io_inv`), and with the routed controller's 1643 um2
-(`make flow`) to 0.0403 mm2. The cells are not yet placed and wired together as one macro.
+0.0389 mm2 as the macro uses them (26 `io_buf` and 7 `io_inv`), and with the routed controller's 2123 um2
+(`make flow`) to 0.0411 mm2. The cells are not yet placed and wired together as one macro.
 
 Extraction adds 12.1 fF at V1 (budget 30 fF), 18.1 fF at VG (budget 50 fF) and 7.5 fF at FB (budget 20 fF), summed
 over the cells that each net touches in the pex netlists of `signoff run signoff/inulo.toml`. `make picture`

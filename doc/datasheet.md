@@ -145,7 +145,7 @@ and the spread of real parts is the mismatch row below.
 | Line regulation over all 32 codes, 1.62 to 1.98 V | 0.27 mV/V at most (ff_hot) | `signoff run`, model bench, model |
 | Load regulation over all 32 codes, 50 to 200 uA | -0.32 mV/mA at most (ff_hot) | `signoff run`, model bench, model |
 | Model phase margin against the transistors | 1.5 to 2.0 deg lower | `signoff run`, model bench, model and extracted |
-| Controller, routed at 1 MHz (sky130hd) | 144 cells, 1643 um2, no routing violation, setup slack 99.4 ns, hold slack 0.199 ns at the slow and fast Liberty with a 5% derate | `signoff run`, flow |
+| Controller, routed at 1 MHz (sky130hd) | 229 cells, 2123 um2, no routing violation, setup slack 99.4 ns, hold slack 0.199 ns at the slow and fast Liberty with a 5% derate; 5.16 uW at the typical Liberty while the clock runs, an estimate | `signoff run`, flow |
 
 ## Error budget
 
@@ -202,9 +202,9 @@ pessimistic.
 | `pass_fb` | 5079 um2 | drawn |
 | `sa_latch` | 1063 um2 | drawn |
 | `supply_ok` | 7418 um2 | drawn |
-| `io_inv`, `io_buf` | 10 and 20 um2, 7 and 14 used | drawn |
-| controller (`inulo_ctrl`) | 1643 um2 | routed by `make flow` |
-| all of them, as the macro uses them | 0.0403 mm2 | |
+| `io_inv`, `io_buf` | 10 and 20 um2, 7 and 26 used | drawn |
+| controller (`inulo_ctrl`) | 2123 um2 | routed by `make flow` |
+| all of them, as the macro uses them | 0.0411 mm2 | |
 
 The areas are from `signoff run signoff/core.toml` and the flow's report. The total adds up the cells' own boxes:
 they are not yet placed and wired together as one macro, so the macro's floorplan area will be larger. After
@@ -216,9 +216,9 @@ extraction V1 carries 12.1 fF, VG 18.1 fF and FB 7.5 fF of wiring.
   an estimate from `.noise` on the regulator linearised at its running point, with the clock stopped. The noise of
   the reference is not included.
 - The controller's current. The controller runs as RTL in the co-simulation and draws nothing in ngspice. Its
-  current at 1 MHz is an estimate from the routed netlist's power report (`make flow`): 2.14 uW at the typical
-  Liberty, 1.8 V and 25 C, with 0.1 transitions per cycle on each input, about 1.19 uA from VDD. It flows only while
-  the clock runs.
+  current at 1 MHz is an estimate from the routed netlist's power report (`make flow`): 5.16 uW at the typical
+  Liberty, 1.8 V and 25 C, with 0.1 transitions per cycle on each input but `load` and `code_in`, about 2.9 uA from
+  VDD. It flows only while the clock runs.
 - The macro's top level. The cells are drawn and extracted one by one; the wiring between them and the macro's
   floorplan are not drawn, so their wire load is not in the figures.
 - The clock's upper end. The search and `rdy` at 1.2 MHz were run once outside sign-off, at ss_cold with every
