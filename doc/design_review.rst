@@ -339,7 +339,7 @@ The macro's pins were read against what an integrator of an always-on regulator 
      - Covered by
    * - R19
      - With 25 mV of offset at the input, past the 16 mV trim range, the search ends cleanly at code 0 or 31 and
-       leaves 13 to 16 mV at VOUT, and nothing tells the chip.
+       leaves 12.2 to 18.5 mV at VOUT over the corners, and nothing tells the chip.
      - silent error
      - ``sat`` rises with ``rdy`` when the search ended at code 0 or 31 with every decision the same way. The
        datasheet's error budget holds only with ``sat`` low.

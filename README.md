@@ -83,11 +83,12 @@ is practically at that level throughout; both leave the same error as an enable.
 
 | Mode | `load` | What happens after the release | EN to regulation | EN to `rdy` |
 |---|---|---|---|---|
-| Search | low | bias wait, five decisions, hand-over, `rdy` 16 cycles later; `code` and `sat` report the result | 54 to 56 us | 66.5 to 67.5 us |
+| Search | low | bias wait, five decisions, hand-over, `rdy` 16 cycles later; `code` and `sat` report the result | 53.1 to 56.1 us | 66.5 to 67.5 us |
 | Stored code | high | `code_in` applied on the first edge, hand-over on the next, `rdy` 16 cycles later | 7.1 to 9.9 us | 20.5 to 21.5 us |
 | Test | high | as a stored code, with any code: 15 gives the untrimmed offset, 0 and 31 the ends of the trim | as stored | as stored |
 
-The times are at 1 MHz over the three corners, from the `main` and `stored` benches. In the search, `sat` rises
+The times are at 1 MHz over the three corners, from the `main` and `stored` benches of `signoff run
+signoff/inulo.toml`. In the search, `sat` rises
 with `rdy` only when every decision went the same way, which a part whose offset lies inside the trim range never
 does; the error after calibration is then not bounded by half a step. With a stored code `sat` stays low. You can
 store `code` once `rdy` is high and restart from it with `load` high, which skips the search and lands on the same
@@ -132,8 +133,11 @@ redraws `doc/layout.png` from the GDS.
 Every bench runs at tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, high resistors and capacitors) and ff_hot (1.98 V,
 105 C, low ones); rows marked with a temperature run at -20 and 105 C at each corner. The Extracted column is
 `signoff run signoff/inulo.toml`, which simulates every analog cell from its extracted layout. The Schematic column
-is `signoff run signoff/inulo.toml -D layout=`, which simulates every cell from its schematic. The worst value over
-all corners is given.
+is `signoff run signoff/inulo.toml -D layout=`, which simulates every cell from its schematic. It was last run
+before the pins `sat`, `code`, `load` and `code_in` were added and before the benches took a 100 ns step limit and
+held the clock while `rdy` is high; the rows added since were not run on the schematics. The extracted figures of
+the rows that both runs share came out the same before and after those changes. The worst value over all corners
+is given.
 
 | Row | Limit | Schematic | Extracted | Worst at (extracted) |
 |---|---|---|---|---|
@@ -162,7 +166,7 @@ all corners is given.
 | Pass device current while EN is low, VOUT at ground (project row) | 1 uA | 0.0092 uA | 0.0094 uA | ss_cold |
 | Pass device current during the search, VOUT at ground (project row) | 1 uA | 0.036 uA | 0.037 uA | ff_hot |
 | VOUT 20 us after a 5 us dip to 1.40 V, clock stopped, 50 and 200 uA (project row) | +-10 mV | 0 mV | 0 mV | every corner |
-| Code and `rdy` after that dip against before it (project rows) | same | same | same | every corner |
+| Code, `sat` and `rdy` after that dip against before it (project rows) | same | same | same | every corner |
 | Trim range at the input, each side (project row) | 16 mV | 16.2 mV | 16.2 mV | ff_hot, 105 C |
 | Non-monotonic steps of the trim over 32 codes (project row) | 0 | 0 | 0 | every corner |
 | Code found at -20 C run at 105 C, 20 samples (project row) | +-10 mV | -1.85 to 1.78 mV | -1.01 to 1.45 mV | tt sample 12 |
@@ -172,6 +176,15 @@ all corners is given.
 | Output error after a 10 us, 100 us or 1 ms supply ramp with EN tied high (project row) | +-2.5 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
 | Output error after a search at the release level, then a step to the corner's supply (project row) | +-2.5 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
 | Offset latch decides 0.2 mV of either sign at VPM, both temperatures (project row) | 1 | 1 | 1 | every corner |
+| `sat` low after the search, 20 mismatch samples (project row) | 0 | not run | 0 | every sample |
+| Output error with 7 mV of either sign at the input (project row) | +-10 mV | not run | -0.485 to 0.687 mV | ff_hot, +7 mV |
+| `sat` with 7 mV of either sign at the input (project row) | low | not run | low | every corner |
+| End code, `sat` and `rdy` with 25 mV of either sign at the input (project rows) | 0 or 31, high, high | not run | 0 or 31, high, high | every corner |
+| Output error from a stored code (project row) | +-10 mV | not run | -0.016 to 0.095 mV | ff_hot |
+| Stored code's error against the search's (project row) | 0.5 mV | not run | 0 mV | every corner |
+| EN to regulation from a stored code (project row) | 30 us | not run | 9.9 us | ss_cold |
+| `rdy` after VOUT settles, from a stored code (project row) | 0 us | not run | 11.6 us | ss_cold |
+| Trim range at VOUT from codes 0 and 31, each side (project row) | 32 mV | not run | 32.4 mV | ff_hot |
 | Model phase margin against the transistors, 50 and 200 uA | 5 deg | fit fails | 2.0 deg | ff_hot, 200 uA |
 | Model DC loop gain against the transistors (project row) | 3 dB | fit fails | 0.03 dB | ff_hot, 200 uA |
 | Model DC PSRR against the transistors (project row) | 3 dB | fit fails | 0.19 dB | ss_cold, 50 uA |
@@ -223,7 +236,7 @@ On a fresh machine, from the repository root:
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty (about 100 s) |
 | `make model-sweeps` | the Verilog-A model's line and load sweeps over all 32 codes at every corner, and their plots |
 | `make plots` | the datasheet's curves from the run folders of the last `signoff run signoff/inulo.toml` |
-| `make check` | the Python tests, then `signoff run` on both configurations, then the open items (the whole of `bash .ci/run` took 45 minutes on 8 cores in a fresh clone, over the 30 minutes that CI aims at, because the six 1 ms supply ramps of row `ramp_residual` take 13 to 18 minutes each) |
+| `make check` | the Python tests, then `signoff run` on both configurations, then the open items (the whole of `bash .ci/run` took 26.5 minutes on 8 cores in a fresh clone with an empty HOME) |
 
 `bash .ci/run` installs the packages first (`requirements.txt`, Debian's make and patch, and the klayout module when
 `$PYTHON_EXE` has none) and then runs `make check`.

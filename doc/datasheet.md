@@ -71,7 +71,7 @@ as an enable.
 
 | Mode | Set up before EN rises | After the release | EN to regulation | EN to `rdy` |
 |---|---|---|---|---|
-| Search | `load` low | 32-cycle bias wait, five decisions, hand-over, `rdy` 16 cycles later | 53 to 56 us | 66.5 to 67.5 us |
+| Search | `load` low | 32-cycle bias wait, five decisions, hand-over, `rdy` 16 cycles later | 53.1 to 56.1 us | 66.5 to 67.5 us |
 | Stored code | `load` high, `code_in` = a code that `code` gave | `code_in` applied on the first edge, hand-over on the next, `rdy` 16 cycles later | 7.1 to 9.9 us | 20.5 to 21.5 us |
 | Test | `load` high, any `code_in` | as a stored code; 15 gives the untrimmed offset, 0 and 31 the ends of the trim | as stored | as stored |
 
@@ -89,7 +89,9 @@ In the search, `sat` rises with `rdy` when every decision went the same way, tha
 or 31. A part whose offset lies inside the trim range never does this, so `sat` high means that the offset is at or
 past the end of the range and that the error after calibration is no longer bounded by half a step (error budget
 below). With 25 mV at the input, past the 16 mV range, the search ends at the end code, raises `sat` and `rdy`,
-and leaves about 13 to 16 mV at VOUT.
+and leaves 12.2 to 18.5 mV at VOUT over the corners (`offset` bench of `signoff run signoff/inulo.toml`, a source in
+series with the FB-side input gates of the extracted first stage). With 7 mV the error stays within 0.7 mV and
+`sat` stays low.
 
 ## Electrical characteristics
 
@@ -103,10 +105,10 @@ printed by `python3 tools/datasheet_table.py` from that run's folders.
 |---|---|---|---|---|---|
 | Output error after calibration | mV | -0.016 | -0.001 | 0.095 | main, 3 |
 | Output error before trim (code 15) | mV | -0.016 | -0.001 | 0.095 | main, 3 |
-| Enable to calibrated regulation | us | 53.06 | 54 | 56.09 | main, 3 |
+| Enable to calibrated regulation | us | 53.05 | 54 | 56.09 | main, 3 |
 | EN to rdy | us | 66.5 | 66.5 | 67.5 | main, 3 |
-| Quiescent current, clock running (50 uA load excluded) | uA | 23.75 | 27.22 | 37.57 | main, 3 |
-| Quiescent current, clock stopped | uA | 23.74 | 27.19 | 37.55 | main, 3 |
+| Quiescent current, clock running (50 uA load excluded) | uA | 23.75 | 27.22 | 39.42 | main, 3 |
+| Quiescent current, clock stopped | uA | 23.74 | 27.2 | 39.41 | main, 3 |
 | Phase margin, 50 to 200 uA | deg | 68.36 | 77.81 to 107.6 | 109.4 | stab, 18 |
 | Unity-gain frequency, main loop | kHz | 470.7 | 704.4 to 872.5 | 1241 | stab, 18 |
 | DC loop gain | dB | 90.28 | 92.8 to 92.86 | 95.39 | stab, 18 |
@@ -118,13 +120,18 @@ printed by `python3 tools/datasheet_table.py` from that run's folders.
 | Trim step at the input | mV | 1.045 | 1.076 to 1.144 | 1.184 | dac, 6 |
 | Trim range at the input, each side | mV | 16.2 | 16.68 to 17.73 | 18.36 | dac, 6 |
 | Supply level that starts the search | V | 1.482 | 1.486 to 1.705 | 1.705 | ramp, 21 |
+| Output error from a stored code | mV | -0.016 | -0.001 | 0.095 | stored, 3 |
+| EN to regulation from a stored code | us | 7.052 | 9.008 | 9.9 | stored, 3 |
+| EN to rdy from a stored code | us | 20.5 | 21.5 | 21.5 | stored, 3 |
+| Trim range at VOUT, codes 0 and 31, each side | mV | 32.4 | 35.67 | 36.7 | stored, 3 |
 | Output noise, 10 Hz to 1 MHz, 200 uA | uVrms | 234.4 | 242.6 | 245.6 | noise, 3 |
 | Output noise density at 1 kHz | nV/rtHz | 641.2 | 703.5 | 747.8 | noise, 3 |
 | Output noise density at 10 kHz | nV/rtHz | 273.5 | 294.3 | 310.7 | noise, 3 |
 
 The noise rows are the stretch row `output_noise` of the same run and its spot densities (`noise` bench, no
 limit). The quiescent current is bounded by the specification at the typical corner only, and at ff_hot, 1.98 V
-and 105 C it reaches 37.6 uA. The error after calibration of the nominal part is its residual at the code found,
+and 105 C it reaches 39.4 uA. Each `io_buf` leaks about 0.15 uA there, and the twelve added for `sat`, `code`,
+`load` and `code_in` raised that corner from 37.6 uA. The error after calibration of the nominal part is its residual at the code found,
 and the spread of real parts is the mismatch row below.
 
 | Parameter | Value | Run and view |
@@ -137,8 +144,13 @@ and the spread of real parts is the mismatch row below.
 | Output error after a 10 us, 100 us or 1 ms supply ramp, EN tied to VDD | -0.016 to +0.095 mV | `signoff run`, ramp, extracted |
 | Output error after a search at the release level, then a step to the corner's supply | -0.016 to +0.095 mV | `signoff run`, ramp_hold, extracted |
 | Supply detector current once released | 0.17 to 0.32 uA | `signoff run`, ramp, extracted |
-| VOUT 20 us after a 5 us dip to 1.40 V, clock stopped, 50 and 200 uA | 0 mV from its level before the dip, same code, `rdy` high | `signoff run`, brownout, extracted |
+| VOUT 20 us after a 5 us dip to 1.40 V, clock stopped, 50 and 200 uA | 0 mV from its level before the dip, same code and `sat`, `rdy` high | `signoff run`, brownout, extracted |
 | Lowest VOUT during that dip | 0.99 V (ff_hot, 50 uA) | `signoff run`, brownout, extracted |
+| `sat` after the search, 20 mismatch samples at tt | low in every sample | `signoff run`, main, extracted |
+| Output error with 7 mV of either sign at the input | -0.49 to +0.69 mV, `sat` low | `signoff run`, offset, extracted |
+| With 25 mV of either sign at the input | code 31 or 0, `sat` and `rdy` high, +12.2 to +16.7 mV or -14.4 to -18.5 mV at VOUT | `signoff run`, offset, extracted |
+| Output error from a stored code against the search's | 0 mV at every corner | `signoff run`, stored, extracted |
+| VOUT with code 0 / code 31 loaded | 1.2315 to 1.2356 V / 1.1622 to 1.1667 V | `signoff run`, stored, extracted |
 | Pass device current, EN low / during the search, VOUT at ground | 0.0094 uA / 0.037 uA at most | `signoff run`, hold, extracted |
 | VOUT while disabled, 200 uA load | 28 uV at most | `signoff run`, enable, extracted |
 | Miller switch resistance in the loop at 10 MHz | 3.81 kOhm at most (ss_cold, 50 uA, -20 C) | `signoff run`, stab, extracted |
@@ -180,7 +192,7 @@ range, twice that at VOUT.
 
 ![Load regulation over the codes, model](model_load.png)
 
-The loop gain, PSRR, trim transfer and enable curves are written by `make plots` from the run folders of
+The loop gain, PSRR, trim transfer, enable and stored-code curves are written by `make plots` from the run folders of
 `signoff run signoff/inulo.toml` (extracted core). The line and load regulation over all 32 codes are from the
 Verilog-A model (`make model-sweeps`), whose parameters are fitted to block simulations of the extracted cells at
 each corner. At code 15 the model's load regulation agrees with the transistors' within 21% at every corner, and its line

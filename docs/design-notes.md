@@ -374,10 +374,12 @@ does, and fails on "unable to open".
 ## The co-simulated clock cost most of the ramp's time steps
 
 The six 1 ms ramps of row `ramp_residual` took 15 to 18 minutes each in the last whole run of `bash .ci/run`. The
-same deck at tt, -20 C, run with ngspice outside sign-off, wrote 155 500 time points, 90 per microsecond while VDD was still near 0 V, almost all of them
-around the clock's edges, although the controller is held in reset there and its co-simulated model ignores the
-supply. The ramp-hold, enable, offset and stored benches now hold the clock while `rdy` is high, as you may in
+same deck at tt, -20 C, run with ngspice outside sign-off, wrote 155 500 time points, 90 per microsecond while VDD
+was still near 0 V, almost all of them around the clock's edges, although the controller is held in reset there and
+its co-simulated model ignores the supply. The ramp, ramp-hold, enable, offset and stored benches now hold the clock while `rdy` is high, as you may in
 standby, and the ramp bench also starts its clock only as the supply passes 1.3 V, below every corner's release
 level. With the clock started at 1.2 V, held while `rdy` is high, and a 100 ns step limit in place of 20 ns, the
 same run wrote 61 200 points and gave the same error (-0.004 mV) and release level (1.493 V). On the `main` deck
-the 100 ns limit took a tt run from 17 800 to 11 800 points with every figure the same to the printed digit.
+the 100 ns limit took a tt run from 17 800 to 11 800 points with every figure the same to the printed digit. The whole
+of `bash .ci/run` in a fresh clone then took 26.5 minutes on 8 cores, against 44.8 before, and every extracted figure
+that both runs share came out the same.
