@@ -59,11 +59,7 @@ def inlined(lines):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    header = os.environ.get("SIGNOFF_HEADER")
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not cells:
-        raise spice.SpiceError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    folder, header, cells = spice.run_inputs()
     vos = spice.environment_number("SIGNOFF_VOS", "0")
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vos {vos * 1e3:+.1f} mV")
 

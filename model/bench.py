@@ -141,11 +141,7 @@ def sweeps(folder, header, cells, settings, osdi):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    header = os.environ.get("SIGNOFF_HEADER")
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not cells:
-        raise spice.SpiceError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    folder, header, cells = spice.run_inputs()
     settings = settings_from_environment()
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {settings}")
 

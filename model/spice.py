@@ -111,6 +111,16 @@ def parameters(values):
     return ".param " + " ".join(f"{key}={value:.10g}" for key, value in values.items())
 
 
+def run_inputs():
+    """The run folder, the corner's header and the cells' netlist that sign-off gives a command bench."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not cells:
+        raise SpiceError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    return folder, header, cells
+
+
 def environment_number(name, default=None):
     text = os.environ.get(name, default)
     if text is None:

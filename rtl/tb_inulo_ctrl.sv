@@ -175,6 +175,19 @@ module tb_inulo_ctrl;
     end
   endtask
 
+  // Hand-over of a stored code held by a low supply
+  task automatic supply_returns(input string name, input logic [4:0] held_code);
+    int cal_fall, rdy_rise, wrong_cycles;
+    @(negedge clk);
+    #(Period / 4);
+    supply_ok = 1'b1;
+    time_hand_over(HandOverAfterSupply + SettleCycles + 4, held_code, cal_fall, rdy_rise, wrong_cycles);
+    check(name, code === held_code && sat === 1'b0 && rdy === 1'b1 && wrong_cycles == 0
+          && cal_fall == HandOverAfterSupply && rdy_rise - cal_fall == SettleCycles && strobes == 0,
+          $sformatf("cal falls at edge %0d, rdy at edge %0d, %0d cycles wrong, %0d strobes", cal_fall,
+                    rdy_rise, wrong_cycles, strobes));
+  endtask
+
   task automatic start_between_edges();
     @(negedge clk);
     #(Period / 4);
@@ -537,15 +550,7 @@ module tb_inulo_ctrl;
     #1;
     check("stored code kept while the supply is low", cal === 1'b1 && clamp === 1'b1 && code === 5'd6
           && rdy === 1'b0 && strobes == 0, $sformatf("outputs %b, %0d strobes", outputs(), strobes));
-    @(negedge clk);
-    #(Period / 4);
-    supply_ok = 1'b1;
-    time_hand_over(HandOverAfterSupply + SettleCycles + 4, 5'd6, cal_fall, rdy_rise, wrong_cycles);
-    check("stored code handed over after the supply returns", code === 5'd6 && sat === 1'b0
-          && rdy === 1'b1 && wrong_cycles == 0 && cal_fall == HandOverAfterSupply
-          && rdy_rise - cal_fall == SettleCycles && strobes == 0,
-          $sformatf("cal falls at edge %0d, rdy at edge %0d, %0d cycles wrong, %0d strobes", cal_fall,
-                    rdy_rise, wrong_cycles, strobes));
+    supply_returns("stored code handed over after the supply returns", 5'd6);
     stop();
 
     // Supply low from the enable with a stored code
@@ -563,15 +568,7 @@ module tb_inulo_ctrl;
           && code === 5'd30 && rdy === 1'b0 && sat === 1'b0, $sformatf("outputs %b", outputs()));
     load = 1'b0;
     code_in = 5'd2;
-    @(negedge clk);
-    #(Period / 4);
-    supply_ok = 1'b1;
-    time_hand_over(HandOverAfterSupply + SettleCycles + 4, 5'd30, cal_fall, rdy_rise, wrong_cycles);
-    check("stored code handed over once the supply is good", code === 5'd30 && sat === 1'b0
-          && rdy === 1'b1 && wrong_cycles == 0 && cal_fall == HandOverAfterSupply
-          && rdy_rise - cal_fall == SettleCycles && strobes == 0,
-          $sformatf("cal falls at edge %0d, rdy at edge %0d, %0d cycles wrong, %0d strobes", cal_fall,
-                    rdy_rise, wrong_cycles, strobes));
+    supply_returns("stored code handed over once the supply is good", 5'd30);
     stop();
     code_in = '0;
 

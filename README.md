@@ -228,7 +228,7 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make main` | the whole macro from EN rising through calibration to regulation, at tt, at 1 MHz and at 0.8 MHz (about 2.5 minutes on a fresh clone) |
+| `make main` | the whole macro from EN rising through calibration to regulation, at tt, at 1 MHz and at 0.8 MHz (about 1.5 minutes on a fresh clone) |
 | `make bench BENCH=stab CORNER=ss_cold` | one bench at one corner while you design |
 | `make layout` | writes the ten drawn cells to `build/layout/CELL.gds` |
 | `make picture` | redraws `doc/layout.png` from them |
