@@ -237,3 +237,5 @@ extraction V1 carries 12.1 fF, VG 18.1 fF and FB 7.5 fF of wiring.
   cell extracted (`signoff sim signoff/inulo.toml main --corner ss_cold --at fclk=1.2meg`): error -0.016 mV, `rdy`
   57.1 us after EN and 8.7 us after VOUT settled. No row holds it.
 - The PSRR stretch goal of 25 dB at 100 kHz is missed (10.7 dB at ss_cold).
+- A supply dip after a start from a stored code, or after a search that raised `sat`. The `brownout` bench runs the
+  search on nominal parts, where `sat` stays low; the other two cases are run only in the controller's testbench.
