@@ -149,7 +149,7 @@ module inulo_ctrl (
         Settle: begin
           if (count == 6'(SettleCycles - 1)) begin
             rdy   <= 1'b1;
-            // every decision went the same way: the offset is at or past the trim range
+            // every decision went the same way: the offset is at an end of the trim range or past it
             sat   <= !stored && (code == 5'd0 || code == 5'd31);
             phase <= Done;
           end else begin

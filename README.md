@@ -52,7 +52,7 @@ and the clamp, the latch and the Miller capacitor's inner plate use VPM with no 
 | `en` | input | CMOS level on vdd; low holds the output off and resets the controller |
 | `clk` | input | calibration clock, 0.8 to 1.2 MHz (1 MHz nominal); it must run whenever EN rises and may stop once `rdy` is high |
 | `rdy` | output | high 16 cycles after calibration ends, once VOUT is in regulation |
-| `sat` | output | high with `rdy` when the search ended at code 0 or 31, every decision the same way: the offset is at or past the trim range |
+| `sat` | output | high with `rdy` when the search ended at code 0 or 31, every decision the same way: the offset is at the end of the trim range or past it |
 | `code0` to `code4` | output | the trim code in use, `code0` the LSB; valid while `rdy` is high, and held with the clock stopped |
 | `load` | input | high as EN rises: start from `code_in` instead of searching |
 | `code_in0` to `code_in4` | input | the code that `load` applies, `code_in0` the LSB |
@@ -88,9 +88,9 @@ is practically at that level throughout; both leave the same error as an enable.
 | Test | high | as a stored code, with any code: 15 gives the untrimmed offset, 0 and 31 the ends of the trim | as stored | as stored |
 
 The times are at 1 MHz over the three corners, from the `main` and `stored` benches of `signoff run
-signoff/inulo.toml`. In the search, `sat` rises
-with `rdy` only when every decision went the same way, which a part whose offset lies inside the trim range never
-does; the error after calibration is then not bounded by half a step. With a stored code `sat` stays low. You can
+signoff/inulo.toml`. In the search, `sat` rises with `rdy` only when every decision went the same way, which needs an
+offset within half a step of either end of the trim range or past it. The error after calibration is then no longer
+bounded by half a step. With a stored code `sat` stays low. You can
 store `code` once `rdy` is high and restart from it with `load` high, which skips the search and lands on the same
 output. Once `rdy` is high every mode keeps `code`, `sat` and `rdy` through a supply dip that the regulator rides
 through, as in the search.

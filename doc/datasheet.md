@@ -86,9 +86,8 @@ detector reports the supply back. Once `rdy` is high every mode keeps `code`, `s
 that the regulator rides through.
 
 In the search, `sat` rises with `rdy` when every decision went the same way, that is when the search ended at code 0
-or 31. A part whose offset lies inside the trim range never does this, so `sat` high means that the offset is at or
-past the end of the range and that the error after calibration is no longer bounded by half a step (error budget
-below). With 25 mV at the input, past the 16 mV range, the search ends at the end code, raises `sat` and `rdy`,
+or 31. That needs an offset within half a step of either end of the trim range or past it, so `sat` high means that
+the error after calibration may no longer be bounded by half a step (error budget below). With 25 mV at the input, past the 16 mV range, the search ends at the end code, raises `sat` and `rdy`,
 and leaves 12.2 to 18.5 mV at VOUT over the corners (`offset` bench of `signoff run signoff/inulo.toml`, a source in
 series with the FB-side input gates of the extracted first stage). With 7 mV the error stays within 0.7 mV and
 `sat` stays low.
