@@ -243,26 +243,26 @@ def trim_curves(folder, corners):
     return {"curves": curves, "view": view(paths)}
 
 
+def waveforms_at_tt(folder, bench, file_name, names, shown, title):
+    """A transient's waveforms at tt, panels in the order of shown."""
+    path = os.path.join(folder, "tt")
+    times, values = read_waveforms(os.path.join(path, file_name), names)
+    conditions, load = run_conditions(path)
+    print(f"  {bench} tt: {len(times)} points to {times[-1] * 1e6:.0f} us, VOUT ends at {values['vout'][-1]:.4f} V")
+    return {"times": times, "values": values, "view": view([path]), "names": shown,
+            "title": f"{title}, {conditions}, {load * 1e6:g} uA"}
+
+
 def enable_curves(folder, corners):
     """Enable waveform of the whole macro at tt."""
-    path = os.path.join(folder, "tt")
     names = ("en", "cal", "rdy", "vout")
-    times, values = read_waveforms(os.path.join(path, "enable.txt"), names)
-    conditions, load = run_conditions(path)
-    print(f"  main tt: {len(times)} points to {times[-1] * 1e6:.0f} us, VOUT ends at {values['vout'][-1]:.4f} V")
-    return {"times": times, "values": values, "view": view([path]), "names": names,
-            "title": f"Enable, {conditions}, {load * 1e6:g} uA"}
+    return waveforms_at_tt(folder, "main", "enable.txt", names, names, "Enable")
 
 
 def stored_curves(folder, corners):
     """A search, then starts from the stored code and from codes 0 and 31, at tt."""
-    path = os.path.join(folder, "tt")
-    names = ("en", "cal", "rdy", "vout", "load")
-    times, values = read_waveforms(os.path.join(path, "stored.txt"), names)
-    conditions, load = run_conditions(path)
-    print(f"  stored tt: {len(times)} points to {times[-1] * 1e6:.0f} us, VOUT ends at {values['vout'][-1]:.4f} V")
-    return {"times": times, "values": values, "view": view([path]), "names": ("en", "load", "cal", "rdy", "vout"),
-            "title": f"Search, stored code, codes 0 and 31, {conditions}, {load * 1e6:g} uA"}
+    return waveforms_at_tt(folder, "stored", "stored.txt", ("en", "cal", "rdy", "vout", "load"),
+                           ("en", "load", "cal", "rdy", "vout"), "Search, stored code, codes 0 and 31")
 
 
 # drawing
