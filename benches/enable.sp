@@ -5,7 +5,7 @@
 .include $ROOT/cells/inulo_core.spice
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice
-.include $ROOT/benches/include/clock_gate.spice
+.include $ROOT/benches/include/clock_request.spice
 
 xdut vdd 0 vout vref en clk rdy sat code0 code1 code2 code3 code4 0 0 0 0 0 0 inulo
 
@@ -21,9 +21,8 @@ cref vref 0 1p
 vens ens 0 pwl(0 0 10u 0 10.002u {vdd} 140u {vdd} 140.002u 0 170u 0 170.002u {vdd})
 ren ens en 1k
 * The clock stops while rdy is high, as it may in standby.
-vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-xgate vdd 0 clks rdy clkg clock_gate
-rclk clkg clk 1k
+xrequest vdd 0 rdy clks clock_request
+rclk clks clk 1k
 
 * disabled state at the operating point
 * The controller's outputs only take their reset levels after the first time step, so without these the

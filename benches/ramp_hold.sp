@@ -7,7 +7,7 @@
 .include $ROOT/cells/inulo_core.spice
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice
-.include $ROOT/benches/include/clock_gate.spice
+.include $ROOT/benches/include/clock_request.spice
 
 xdut vdd 0 vout vref en clk rdy sat code0 code1 code2 code3 code4 0 0 0 0 0 0 inulo
 
@@ -28,11 +28,10 @@ ren vdd en 1k
 vrefs vrefs 0 0.6
 rref vrefs vref 10k
 cref vref 0 1p
-vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+xrequest vdd 0 rdy clks clock_request
 xclkin vdd 0 clks clkn io_inv
 xclkout vdd 0 clkn clko io_inv
-xgate vdd 0 clko rdy clkg clock_gate
-rclk clkg clk 1k
+rclk clko clk 1k
 
 .ic v(level)=0 v(step)=0
 

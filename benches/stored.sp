@@ -5,7 +5,7 @@
 .include $ROOT/cells/inulo_core.spice
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice
-.include $ROOT/benches/include/clock_gate.spice
+.include $ROOT/benches/include/clock_request.spice
 
 xdut vdd 0 vout vref en clk rdy sat code0 code1 code2 code3 code4 load code_in0 code_in1 code_in2 code_in3
 + code_in4 inulo
@@ -20,9 +20,8 @@ vrefs vrefs 0 0.6
 rref vrefs vref 10k
 cref vref 0 1p
 * The clock stops while rdy is high, as it may in standby.
-vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-xgate vdd 0 clks rdy clkg clock_gate
-rclk clkg clk 1k
+xrequest vdd 0 rdy clks clock_request
+rclk clks clk 1k
 
 * EN: a search at 10 us, the stored code at 100 us, code 0 at 150 us, code 31 at 190 us
 vens ens 0 pwl(0 0 10u 0 10.002u {vdd} 90u {vdd} 90.002u 0 100u 0 100.002u {vdd} 140u {vdd} 140.002u 0

@@ -16,20 +16,32 @@ Xcin3_in vdd vss code_in3 cin3_buf io_buf
 Xcin4_in vdd vss code_in4 cin4_buf io_buf
 
 * Into the controller
-* One threshold with no undefined band, because an unknown step on clk would count as a second
-* rising edge in the controller.
-Aclk_to [clk_buf] [clk_digital] to_logic
-Aen_to [en_buf] [en_digital] to_logic
-Abias_to [bias_buf] [bias_digital] to_logic
-Aok_to [ok_buf] [ok_digital] to_logic
-Acmp_to [cmp_buf] [cmp_digital] to_logic
-Aload_to [load_buf] [load_digital] to_logic
-Acin0_to [cin0_buf] [cin0_digital] to_logic
-Acin1_to [cin1_buf] [cin1_digital] to_logic
-Acin2_to [cin2_buf] [cin2_digital] to_logic
-Acin3_to [cin3_buf] [cin3_digital] to_logic
-Acin4_to [cin4_buf] [cin4_digital] to_logic
-.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
+* The controller's supply is the macro's, so each input is judged as a fraction of the actual supply, which
+* keeps a logic high a logic high through a supply dip. One threshold with no undefined band, because an unknown
+* step on clk would count as a second rising edge in the controller.
+Bclk_rel clk_rel vss v = v(clk_buf, vss)/max(v(vdd, vss), 0.05)
+Ben_rel en_rel vss v = v(en_buf, vss)/max(v(vdd, vss), 0.05)
+Bbias_rel bias_rel vss v = v(bias_buf, vss)/max(v(vdd, vss), 0.05)
+Bok_rel ok_rel vss v = v(ok_buf, vss)/max(v(vdd, vss), 0.05)
+Bcmp_rel cmp_rel vss v = v(cmp_buf, vss)/max(v(vdd, vss), 0.05)
+Bload_rel load_rel vss v = v(load_buf, vss)/max(v(vdd, vss), 0.05)
+Bcin0_rel cin0_rel vss v = v(cin0_buf, vss)/max(v(vdd, vss), 0.05)
+Bcin1_rel cin1_rel vss v = v(cin1_buf, vss)/max(v(vdd, vss), 0.05)
+Bcin2_rel cin2_rel vss v = v(cin2_buf, vss)/max(v(vdd, vss), 0.05)
+Bcin3_rel cin3_rel vss v = v(cin3_buf, vss)/max(v(vdd, vss), 0.05)
+Bcin4_rel cin4_rel vss v = v(cin4_buf, vss)/max(v(vdd, vss), 0.05)
+Aclk_to [clk_rel] [clk_digital] to_logic
+Aen_to [en_rel] [en_digital] to_logic
+Abias_to [bias_rel] [bias_digital] to_logic
+Aok_to [ok_rel] [ok_digital] to_logic
+Acmp_to [cmp_rel] [cmp_digital] to_logic
+Aload_to [load_rel] [load_digital] to_logic
+Acin0_to [cin0_rel] [cin0_digital] to_logic
+Acin1_to [cin1_rel] [cin1_digital] to_logic
+Acin2_to [cin2_rel] [cin2_digital] to_logic
+Acin3_to [cin3_rel] [cin3_digital] to_logic
+Acin4_to [cin4_rel] [cin4_digital] to_logic
+.model to_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=100p fall_delay=100p
 
 * Controller
 * The pins are listed in the order of the wrapper's vectors, most significant bit first.

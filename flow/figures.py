@@ -7,6 +7,7 @@ import sys
 
 SLACK_CORNERS = ("slow", "fast")
 POWER_CORNER = "typical"
+LEAKAGE_CORNERS = ("typical", "fast", "fast_hot")
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 STAGE = os.path.join("sky130hd", "inulo_ctrl", "base")
 
@@ -56,7 +57,7 @@ def read_route_violations(metrics_path, drc_path):
 
 
 def read_timing_log(path):
-    """Figures of one timing session: slacks, cells, area and total power in W."""
+    """Figures of one timing session: slacks, cells, area, the Liberty's supply, and total and leakage power in W."""
     text = read_text(path)
 
     # Refuse incomplete constraints
@@ -78,7 +79,7 @@ def read_timing_log(path):
         if key in figures:
             raise ReportError(f"{path}:{line_number}: {key} given twice")
         figures[key] = value if key == "corner" else number(value, f"{path}:{line_number}")
-    for key in ("corner", "setup_slack_ns", "hold_slack_ns", "cells", "area_um2"):
+    for key in ("corner", "supply_v", "setup_slack_ns", "hold_slack_ns", "cells", "area_um2"):
         if key not in figures:
             raise ReportError(f"{path}: no {key}")
     for key in ("setup_slack_ns", "hold_slack_ns"):
@@ -86,6 +87,8 @@ def read_timing_log(path):
             raise ReportError(f"{path}: {key} is {figures[key]:g}, no constrained path")
     if figures["cells"] < 1 or figures["area_um2"] <= 0:
         raise ReportError(f"{path}: no cells")
+    if figures["supply_v"] <= 0:
+        raise ReportError(f"{path}: supply {figures['supply_v']:g} V")
 
     # Take the total of the power table
     rows = [line.split() for line in text.splitlines() if line.startswith("Total ")]
@@ -94,6 +97,9 @@ def read_timing_log(path):
     figures["power_w"] = number(rows[0][4], f"{path}: power total")
     if figures["power_w"] <= 0:
         raise ReportError(f"{path}: power total {figures['power_w']:g} W")
+    figures["leakage_w"] = number(rows[0][3], f"{path}: leakage total")
+    if not 0 < figures["leakage_w"] <= figures["power_w"]:
+        raise ReportError(f"{path}: leakage {figures['leakage_w']:g} W against a total of {figures['power_w']:g} W")
     return figures
 
 
@@ -105,7 +111,7 @@ def collect(work):
     )
 
     sessions = {}
-    for corner in SLACK_CORNERS + (POWER_CORNER,):
+    for corner in dict.fromkeys(SLACK_CORNERS + (POWER_CORNER,) + LEAKAGE_CORNERS):
         log = read_timing_log(os.path.join(work, "timing", f"{corner}.log"))
         if log["corner"] != corner:
             raise ReportError(f"{corner}.log: timed at {log['corner']}")
@@ -118,7 +124,9 @@ def collect(work):
             raise ReportError(f"{key} differs between the timing sessions: {sorted(values)}")
 
     typical = sessions[POWER_CORNER]
-    return {
+    leakage = {f"leakage_{corner}_ua": sessions[corner]["leakage_w"] / sessions[corner]["supply_v"] * 1e6
+               for corner in LEAKAGE_CORNERS}
+    return leakage | {
         "route_violations": route,
         "setup_slack_ns": min(sessions[corner]["setup_slack_ns"] for corner in SLACK_CORNERS),
         "hold_slack_ns": min(sessions[corner]["hold_slack_ns"] for corner in SLACK_CORNERS),
@@ -149,6 +157,10 @@ def main(argv):
     print(f"cells = {figures['cells']}")
     print(f"area_um2 = {figures['area_um2']:.1f}")
     print(f"power_uw = {figures['power_uw']:.3f}")
+    print("flow: leakage is the power report's leakage over the Liberty's supply, typical, fast at -40 C and fast "
+          "at 100 C")
+    for corner in LEAKAGE_CORNERS:
+        print(f"leakage_{corner}_ua = {figures[f'leakage_{corner}_ua']:.4f}")
     return 0
 
 

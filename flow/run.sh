@@ -30,15 +30,17 @@ if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.m
 fi
 
 # Time the routed block at each Liberty
-for corner in slow fast typical; do
+# fast_hot is the fast Liberty at 100 C, for the leakage beside the macro's fast and hot corner.
+for corner in slow fast typical fast_hot; do
   case $corner in
-    slow) lib=sky130_fd_sc_hd__ss_100C_1v60.lib ;;
-    fast) lib=sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
-    typical) lib=sky130_fd_sc_hd__tt_025C_1v80.lib ;;
+    slow) lib=sky130_fd_sc_hd__ss_100C_1v60.lib volts=1.60 ;;
+    fast) lib=sky130_fd_sc_hd__ff_n40C_1v95.lib volts=1.95 ;;
+    typical) lib=sky130_fd_sc_hd__tt_025C_1v80.lib volts=1.80 ;;
+    fast_hot) lib=sky130_fd_sc_hd__ff_100C_1v95.lib volts=1.95 ;;
   esac
   echo "flow: timing the routed block at $lib"
   if ! FLOW_RESULTS="$work/results/sky130hd/inulo_ctrl/base" FLOW_CORNER=$corner FLOW_LIB="$kit_lib/$lib" \
-      FLOW_SDC="$root/flow/constraint.sdc" FLOW_OUT="$work/timing" \
+      FLOW_VOLTS=$volts FLOW_SDC="$root/flow/constraint.sdc" FLOW_OUT="$work/timing" \
       openroad -threads 1 -no_init -no_splash -exit "$root/flow/time.tcl" >"$work/timing/$corner.log" 2>&1; then
     tail -n 20 "$work/timing/$corner.log" >&2
     echo "flow: timing at $corner failed" >&2

@@ -23,6 +23,7 @@ puts "check_setup end"
 
 # Report slack
 puts "figure corner $corner"
+puts "figure supply_v $::env(FLOW_VOLTS)"
 puts "figure setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "figure hold_slack_ns [format %.4f [worst_slack -min]]"
 report_checks -path_delay max -format full_clock -digits 3

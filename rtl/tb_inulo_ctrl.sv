@@ -28,6 +28,7 @@ module tb_inulo_ctrl;
   logic       load = 1'b0;
   logic [4:0] code_in = '0;
   logic       clock_on = 1'b1;
+  logic       clock_by_rdy = 1'b0;
   wire        cal;
   wire        clamp;
   wire        strobe;
@@ -45,6 +46,13 @@ module tb_inulo_ctrl;
   inulo_ctrl dut (.*);
 
   always #(Period / 2) clk = clock_on & ~clk;
+
+  // Clock requested by rdy low, as the chip around the macro runs it
+  always @(rdy or clock_by_rdy) if (clock_by_rdy) clock_on = ~rdy;
+
+  // Count clock edges
+  int clock_edges = 0;
+  always @(posedge clk) clock_edges++;
 
   // Behavioural amplifier and latch
   // V1 moves to the sign of the trim error once the clamp is released; the latch decides 20 ns
@@ -292,6 +300,53 @@ module tb_inulo_ctrl;
     supply_ok = 1'b1;
   endtask
 
+  // A dip deep enough to take the bias down, with the clock run by rdy
+  // The dip resets the controller with the clock stopped; rdy falls, which restarts the clock, and the
+  // search runs again once the bias and the supply are back.
+  task automatic deep_dip(input string name, input logic [4:0] held_code, input logic held_sat,
+                          input int searches);
+    int edges_stopped, edges_requested, rdy_cycles;
+    int strobes_before = strobes;
+    clock_by_rdy = 1'b1;
+    #(5 * Period);
+    edges_stopped = clock_edges;
+    #(10 * Period);
+    check({"clock stopped while rdy is high, ", name}, clock_edges == edges_stopped && rdy === 1'b1
+          && code === held_code && sat === held_sat, $sformatf("%0d edges, outputs %b",
+          clock_edges - edges_stopped, outputs()));
+    supply_ok = 1'b0;
+    #(Period / 3);
+    bias_ok = 1'b0;
+    #1;
+    check({"bias drop resets with the clock stopped, ", name}, at_reset_state(),
+          $sformatf("outputs %b", outputs()));
+    edges_requested = clock_edges;
+    #(5 * Period);
+    check({"rdy low restarts the clock, ", name}, clock_edges - edges_requested >= 4,
+          $sformatf("%0d edges in 5 periods", clock_edges - edges_requested));
+    bias_ok = 1'b1;
+    #(3 * Period);
+    supply_ok = 1'b1;
+    rdy_cycles = 0;
+    // rdy stops the clock on the edge that raises it, so each edge is read a little after it
+    while (rdy !== 1'b1 && rdy_cycles < RdyCycle + ReleaseEdge + 8) begin
+      @(posedge clk);
+      #1;
+      rdy_cycles++;
+    end
+    #(Period / 2);
+    check({"search again after the bias returns, ", name}, code === held_code && sat === held_sat
+          && rdy === 1'b1 && cal === 1'b0 && strobes - strobes_before == searches,
+          $sformatf("outputs %b after %0d edges, %0d strobes", outputs(), rdy_cycles,
+                    strobes - strobes_before));
+    edges_stopped = clock_edges;
+    #(10 * Period);
+    check({"clock stopped again, ", name}, clock_edges == edges_stopped,
+          $sformatf("%0d edges", clock_edges - edges_stopped));
+    clock_by_rdy = 1'b0;
+    clock_on = 1'b1;
+  endtask
+
   initial begin
     int mismatches, cal_fall, rdy_rise, first_bad;
     int wrong, wrong_cycles;
@@ -512,6 +567,27 @@ module tb_inulo_ctrl;
     check("stored code before the dip", code === 5'd21 && sat === 1'b0 && rdy === 1'b1 && mismatches == 0,
           $sformatf("outputs %b", outputs()));
     dip_after_rdy("stored code 21", 5'd21, 1'b0);
+    stop();
+    load = 1'b0;
+    code_in = '0;
+
+    // Deep dips with the clock run by rdy: a searched code, a saturated search and a stored code
+    offset_lsb = -3.3;
+    start_between_edges();
+    follow(RdyCycle + ReleaseEdge + 2, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
+    deep_dip("code 12", 5'd12, 1'b0, SearchStrobes);
+    stop();
+    offset_lsb = -16.4;
+    start_between_edges();
+    follow(RdyCycle + ReleaseEdge + 2, offset_lsb, mismatches, cal_fall, rdy_rise, first_bad);
+    deep_dip("code 0 with sat", 5'd0, 1'b1, SearchStrobes);
+    stop();
+    offset_lsb = 8.2;
+    load = 1'b1;
+    code_in = 5'd7;
+    start_between_edges();
+    follow_stored(StoredRdyCycle + ReleaseEdge + 2, 5'd7, mismatches, cal_fall, rdy_rise, first_bad);
+    deep_dip("stored code 7", 5'd7, 1'b0, 0);
     stop();
     load = 1'b0;
     code_in = '0;

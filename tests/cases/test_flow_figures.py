@@ -19,11 +19,13 @@ violation type: Short
 """
 
 
-def timing_log(corner, setup, hold, cells=127, area=1371.32, power="2.155946e-06", check=""):
+def timing_log(corner, setup, hold, cells=127, area=1371.32, power="2.155946e-06", check="", volts=1.95,
+               leakage="8.525100e-07"):
     return f"""[INFO ODB-0227] LEF file: sky130_fd_sc_hd_merged.lef
 check_setup begin
 {check}check_setup end
 figure corner {corner}
+figure supply_v {volts}
 figure setup_slack_ns {setup}
 figure hold_slack_ns {hold}
 Startpoint: clamp (rising edge-triggered flip-flop clocked by clk)
@@ -35,7 +37,7 @@ Group                    Internal    Switching      Leakage        Total
 Sequential           8.068716e-07 1.523393e-09 4.798669e-07 1.288262e-06  59.8%
 Combinational        1.429848e-08 1.771487e-08 3.403788e-07 3.723922e-07  17.3%
 ------------------------------------------------------------------------
-Total                1.041472e-06 2.619640e-07 8.525100e-07 {power} 100.0%
+Total                1.041472e-06 2.619640e-07 {leakage} {power} 100.0%
                             48.3%        12.2%        39.5%
 """
 
@@ -52,7 +54,8 @@ def make_work(root, slow=(99.844, 0.300), fast=(99.924, 0.095), drc="", violatio
     texts = {
         "slow": timing_log("slow", *slow),
         "fast": timing_log("fast", *fast),
-        "typical": timing_log("typical", 799.9, 0.25, power="1.683000e-06"),
+        "typical": timing_log("typical", 799.9, 0.25, power="1.683000e-06", volts=1.80, leakage="3.6e-09"),
+        "fast_hot": timing_log("fast_hot", 99.9, 0.09, leakage="3.9e-07"),
     }
     texts.update(logs or {})
     for corner, text in texts.items():
@@ -71,6 +74,15 @@ def test_known_figures(tmp_path):
     assert result["area_um2"] == pytest.approx(1371.32)
     assert result["power_uw"] == pytest.approx(1.683)
     assert sessions["slow"]["power_w"] == pytest.approx(2.155946e-06)
+
+
+def test_leakage_over_supply(tmp_path):
+    print("leakage current from the leakage column and each Liberty's supply")
+    result, _ = figures.collect(make_work(tmp_path))
+    assert result["leakage_typical_ua"] == pytest.approx(3.6e-09 / 1.80 * 1e6)
+    assert result["leakage_fast_ua"] == pytest.approx(8.5251e-07 / 1.95 * 1e6)
+    assert result["leakage_fast_hot_ua"] == pytest.approx(3.9e-07 / 1.95 * 1e6)
+    assert result["leakage_fast_ua"] != pytest.approx(result["leakage_fast_hot_ua"])
 
 
 @pytest.mark.parametrize("slow, fast, setup, hold", [
@@ -108,6 +120,7 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "setup_slack_ns = 99.844" in lines
     assert "hold_slack_ns = 0.095" in lines
     assert "power_uw = 1.683" in lines
+    assert "leakage_fast_hot_ua = 0.2000" in lines
 
 
 def remove(path):
@@ -154,6 +167,11 @@ BROKEN_TIMING = {
     "no hold slack": "\n".join(line for line in timing_log("fast", 99.9, 0.095).splitlines()
                                if "hold_slack" not in line),
     "empty": "",
+    "no supply": "\n".join(line for line in timing_log("fast", 99.9, 0.095).splitlines()
+                           if "supply_v" not in line),
+    "garbled leakage": timing_log("fast", 99.9, 0.095, leakage="8.5e-0x7"),
+    "leakage over the total": timing_log("fast", 99.9, 0.095, leakage="3.0e-06"),
+    "zero leakage": timing_log("fast", 99.9, 0.095, leakage="0.0"),
 }
 
 

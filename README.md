@@ -48,14 +48,14 @@ and the clamp, the latch and the Miller capacitor's inner plate use VPM with no 
 | `vdd` | supply | 1.62 to 1.98 V |
 | `vss` | supply | ground |
 | `vout` | output | 1.200 V, 50 to 200 uA, 300 pF external decoupling |
-| `vref` | input | 0.6 V reference, gate load only |
+| `vref` | input | 0.6 V reference, gate load only; within 1% of its value when the search starts |
 | `en` | input | CMOS level on vdd; low holds the output off and resets the controller |
-| `clk` | input | calibration clock, 0.8 to 1.2 MHz (1 MHz nominal); it must run whenever EN rises and may stop once `rdy` is high |
-| `rdy` | output | high 16 cycles after calibration ends, once VOUT is in regulation |
+| `clk` | input | calibration clock, 0.8 to 1.2 MHz (1 MHz nominal); it must run whenever `rdy` is low and may stop while `rdy` is high |
+| `rdy` | output | calibration done: high 16 cycles after calibration ends, once VOUT has settled, and low to request the clock; it is not a power-good flag and stays high through a sag below dropout |
 | `sat` | output | high with `rdy` when the search ended at code 0 or 31, every decision the same way: the offset is at the end of the trim range or past it |
 | `code0` to `code4` | output | the trim code in use, `code0` the LSB; valid while `rdy` is high, and held with the clock stopped |
-| `load` | input | high as EN rises: start from `code_in` instead of searching |
-| `code_in0` to `code_in4` | input | the code that `load` applies, `code_in0` the LSB |
+| `load` | input | high as EN rises: start from `code_in` instead of searching; driven from logic on `vdd` that stays powered while EN is low, never left floating |
+| `code_in0` to `code_in4` | input | the code that `load` applies, `code_in0` the LSB; driven as `load` is |
 
 `load` and `code_in` are read once, on the first clock edge after the reset's release, and must hold still from
 before EN rises until `rdy`. Changes after that wait for the next enable.
@@ -258,4 +258,4 @@ On a fresh machine, from the repository root:
 | `doc/design_review.rst` | findings of the design reviews and the test that covers each |
 | `doc/datasheet.md` | the datasheet, with its curves in `doc/*.png` |
 | `doc/layout.png` | the drawn cells |
-| `docs/design-notes.md` | failures met during the design, with cause and fix |
+| `doc/design-notes.md` | failures met during the design, with cause and fix |

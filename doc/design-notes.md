@@ -383,3 +383,22 @@ same run wrote 61 200 points and gave the same error (-0.004 mV) and release lev
 the 100 ns limit took a tt run from 17 800 to 11 800 points with every figure the same to the printed digit. The whole
 of `bash .ci/run` in a fresh clone then took 26.5 minutes on 8 cores, against 44.8 before, and every extracted figure
 that both runs share came out the same.
+
+## Controller inputs read against the nominal supply
+
+The co-simulated controller read each input through a bridge whose threshold was half the corner's nominal supply.
+In a supply dip to 0.8 V the bias reference's `ok` stayed at the supply (0.79 V) but read as low, so the benches
+reset the controller where the logic, on the same supply, would not. Each input is now divided by the actual supply
+ahead of its bridge, whose threshold is half of that, so a logic high stays high through a dip as it does in CMOS
+logic on the macro's own rail.
+
+## A gated clock still set the solver's time steps
+
+The ramp, brownout, enable, offset, stored and ramp-hold benches held the clock low while `rdy` was high with a switch
+behind a free-running pulse source. ngspice still placed a breakpoint at every edge of that source, so a ramp run at
+tt (tramp = 100 us) kept about 100 time points per microsecond after `rdy` against 10 where the clock had stopped:
+17 504 accepted points over 210 us, of which 6 077 in the last 60 us with the clock held (the deck run through
+`signoff sim` with `wrdata` of every time point). That was why the ramp deck ran about 2.5 times slower per simulated
+microsecond than `main`, whose pulse source ends after a counted number of cycles. The clock is now an XSPICE
+oscillator gated by `rdy` in the digital domain (`benches/include/clock_request.spice`), so a held clock leaves no
+edges: a standalone test of the gate gives 10 points per microsecond once it closes.
