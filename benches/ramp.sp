@@ -33,7 +33,10 @@ rclk clkg clk 1k
 
 * second supply detector on a sensed branch of the same supply, for its current
 vmon vdd vddmon 0
-xmon vddmon 0 vref vddmon okmon supply_ok
+* its bias from a diode as ea_stage1's XMNB on 1 uA, outside the sensed branch as ib1 is
+ibmon vdd ibmon 1u
+xmbmon ibmon ibmon 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmon vddmon 0 vref vddmon okmon ibmon supply_ok
 
 .tran 20n {t_end} 0 100n
 

@@ -6,7 +6,7 @@ xbias vdd vss en vref ib1 iu bias_ok vix vix bias_ref
 xdac vdd vss d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b folda foldb iu cal calb trim_dac
 
 * reset release, bias started and supply high
-xsupply vdd vss vref bias_ok ok supply_ok
+xsupply vdd vss vref bias_ok ok ib1 supply_ok
 
 * error amplifier
 xs1 vdd vss fb vref cal calb clamp clampb v1 vpm folda foldb ib1 ea_stage1

@@ -1,5 +1,5 @@
-* Supply level detector
-.subckt supply_ok vdd vss vref bias_ok ok
+* Supply level detector, with VREF present
+.subckt supply_ok vdd vss vref bias_ok ok bias
 
 * divider, twenty 500 kOhm units, tap at 8/20 of the supply, each unit as four series segments of 125 um
 * The top unit is shorted once the supply is good, so the tap steps up and the falling level is 1/19 lower.
@@ -62,7 +62,7 @@ XRb2d rb2_3 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=125 ; same
 XRb3a rb2 rb3_1 vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 500 kOhm unit, drawn as Rt1
 XRb3b rb3_1 rb3_2 vss sky130_fd_pr__res_high_po w=0.35 l=125 ; same
 XRb3c rb3_2 rb3_3 vss sky130_fd_pr__res_high_po w=0.35 l=125 ; same
-XRb3d rb3_3 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=125 ; same
+XRb3d rb3_3 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=125 ; same; rb3, 5/20 of the supply, is the VREF-present level
 XRb4a rb3 rb4_1 vss sky130_fd_pr__res_high_po w=0.35 l=125 ; 500 kOhm unit, drawn as Rt1
 XRb4b rb4_1 rb4_2 vss sky130_fd_pr__res_high_po w=0.35 l=125 ; same
 XRb4c rb4_2 rb4_3 vss sky130_fd_pr__res_high_po w=0.35 l=125 ; same
@@ -85,7 +85,7 @@ XRb8c rb8_2 rb8_3 vss sky130_fd_pr__res_high_po w=0.35 l=125 ; same
 XRb8d rb8_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=125 ; same
 XMhys rt1 goodb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 10 kOhm on, 2% of the unit it shorts
 
-* comparator, tap against VREF
+* supply comparator, tap against VREF
 XMt tail vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 10 to 100 nA from VREF over the corners
 XMa1 diode tap tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outer finger of A B B A, lvt keeps the tail in saturation at ss, -20 C; 8 um2 a side for a few mV of offset
 XMa2 diode tap tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; other outer finger
@@ -100,11 +100,29 @@ XMi1n goodb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 XMi2p good goodb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
 XMi2n good goodb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
 
-* AND with the bias reference's ok
+* VREF present, VREF against rb3 (5/20 of the supply, 5/19 with XMhys on), tail from ib1, not from VREF
+* rb3 is the highest unit tap that leaves VREF = 0.6 V present with margin at 1.98 V: 0.52 V there, 0.375 V at 1.5 V.
+XMtp tailp bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; W/L 1/10 of ib1's diode XMNB (w=1 l=4), 0.07 to 0.14 uA over the corners and temperatures; W=0.42 at L=20 has no valid ss model
+XMpa1 diodep vref tailp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; outer finger of A B B A, lvt for the inputs at 0.4 to 0.5 V, where the tail still leaves saturation near the trip, which slows it but keeps the level; 2 um2 a side, a few mV of offset against about 80 mV of margin at 1.98 V
+XMpa2 diodep vref tailp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; other outer finger
+XMpb1 outp rb3 tailp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inner finger, matched to XMpa
+XMpb2 outp rb3 tailp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; other inner finger
+XMpla diodep diodep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMla, on the VREF side, so outp is high with VREF above rb3
+XMplb outp diodep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XMpla
+
+* level restore of VREF present
+XMi3p presentb outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as XMi1p, outp moves at 0.1 uA
+XMi3n presentb outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; outp sits near tailp when low
+XMi4p present presentb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
+XMi4n present presentb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
+
+* AND of supply good, VREF present and the bias reference's ok
 XMn1p okb good vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; NAND
 XMn2p okb bias_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; NAND
-XMn1n okb good stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; NAND, 2x for the series pair
-XMn2n stack bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; NAND, 2x for the series pair
+XMn3p okb present vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; NAND
+XMn1n okb good stack vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; NAND, 3x for the series three
+XMn3n stack present stack2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; NAND, 3x for the series three
+XMn2n stack2 bias_ok vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; NAND, 3x for the series three
 XMo1p ok okb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives the controller's supply input, which holds the search
 XMo1n ok okb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; 2x, holds ok low
 

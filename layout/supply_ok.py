@@ -8,34 +8,49 @@ SEGMENT_L = 125.0
 SEGMENT_W = 0.35
 PITCH = 0.6
 DUMMIES = 2
-TAPS = {"rt1": 1, "tap": 12}
+TAPS = {"rt1": 1, "tap": 12, "rb3": 15}
 
 TRACK_PITCH = 0.5
 DEVICE_GAP = 1.1
 
 # name, kind, w, l, gate net of each finger, net of each column, gate side of each gate net
-# The first inverter sits beside the comparator, so that out, driven by a few nA, stays short.
+# The first inverter of each comparator sits beside it, so that out and outp, driven by a few nA, stay short.
 NMOS = [
     ("mi2n", "nfet", 0.42, 0.5, ["goodb"], ["vss", "good"], {}),
-    ("mn2n", "nfet", 0.84, 0.5, ["bias_ok"], ["vss", "stack"], {}),
-    ("mn1n", "nfet", 0.84, 0.5, ["good"], ["stack", "okb"], {}),
+    ("mn3n", "nfet", 1.26, 0.5, ["present"], ["stack2", "stack"], {}),
+    ("mn2n", "nfet", 1.26, 0.5, ["bias_ok"], ["vss", "stack2"], {}),
+    ("mn1n", "nfet", 1.26, 0.5, ["good"], ["stack", "okb"], {}),
     ("mo1n", "nfet", 1.68, 0.5, ["okb"], ["vss", "ok"], {}),
     ("mt", "nfet", 0.42, 8.0, ["vref"], ["vss", "tail"], {"vref": "far"}),
     ("pair", "nfet_lvt", 2.0, 2.0, ["tap", "vref", "vref", "tap"], ["diode", "tail", "out", "tail", "diode"],
      {"vref": "far"}),
     ("mi1n", "nfet", 0.42, 0.5, ["out"], ["vss", "goodb"], {}),
+    ("pairp", "nfet_lvt", 1.0, 1.0, ["vref", "rb3", "rb3", "vref"], ["diodep", "tailp", "outp", "tailp", "diodep"],
+     {"vref": "far"}),
+    ("mi3n", "nfet", 0.42, 0.5, ["outp"], ["vss", "presentb"], {}),
+    ("mi4n", "nfet", 0.42, 0.5, ["presentb"], ["vss", "present"], {}),
 ]
 PMOS = [
     ("mhys", "pfet", 0.42, 0.15, ["goodb"], ["vdd", "rt1"], {}),
     ("mi2p", "pfet", 0.42, 0.5, ["goodb"], ["vdd", "good"], {}),
     ("mn1p", "pfet", 0.42, 0.5, ["good"], ["vdd", "okb"], {}),
     ("mn2p", "pfet", 0.42, 0.5, ["bias_ok"], ["vdd", "okb"], {}),
+    ("mn3p", "pfet", 0.42, 0.5, ["present"], ["vdd", "okb"], {}),
     ("mo1p", "pfet", 0.84, 0.5, ["okb"], ["vdd", "ok"], {}),
     ("load", "pfet_lvt", 1.0, 4.0, ["diode", "diode"], ["diode", "vdd", "out"], {}),
     ("mi1p", "pfet", 0.42, 0.5, ["out"], ["vdd", "goodb"], {}),
+    ("loadp", "pfet_lvt", 1.0, 4.0, ["diodep", "diodep"], ["diodep", "vdd", "outp"], {}),
+    ("mi3p", "pfet", 0.42, 0.5, ["outp"], ["vdd", "presentb"], {}),
+    ("mi4p", "pfet", 0.42, 0.5, ["presentb"], ["vdd", "present"], {}),
 ]
-# channel tracks, bottom up: nets met mostly by the NMOS row first
-TRACKS = ["stack", "tail", "tap", "ok", "okb", "bias_ok", "good", "goodb", "out", "diode", "rt1"]
+# the VREF-present comparator's tail, 20 um long, alone in a strip under the vref track, its drain under a tailp
+# column of pairp (the column that TAIL_COLUMN counts) and its gate on the bias track beside it
+TAIL = ("mtp", "nfet", 0.5, 20.0, ["bias"], ["vss", "tailp"], {})
+TAIL_COLUMN = 1
+# channel tracks, bottom up: nets met mostly by the NMOS row first, then in the order that keeps each NMOS stub
+# below the track of any PMOS stub of another net that it lines up with
+TRACKS = ["stack2", "stack", "tailp", "tail", "rb3", "tap", "ok", "bias_ok", "good", "okb", "presentb", "goodb",
+          "outp", "out", "diodep", "present", "diode", "rt1"]
 
 
 def fet(d, x, top, bottom, w, l, kind, gates, sides, near):
@@ -146,7 +161,15 @@ def draw(layout):
     tap(d, 0.5, ntap_y, pmos[-1]["right"] + 1.0, ntap_y + 0.41, "ntap")
     d.box("nwell", pmos[0]["left"] - 1.0, pmos_bottom - 0.7, pmos[-1]["right"] + 1.2, ntap_y + 0.6)
     vref_y = nmos_top - 2.0 - 1.0
-    ptap_y = vref_y - 0.9
+
+    # tail strip: bias track, the tail's gate contact on it, the tail, then the substrate tap
+    bias_y = vref_y - 0.6
+    _, kind, w, l, gates, nets, sides = TAIL
+    pairp = nmos[[device[0] for device in NMOS].index("pairp")]
+    tail_x = pairp["columns"][TAIL_COLUMN] + 0.145 - (0.58 + l)
+    tail = fet(d, tail_x, bias_y - 0.375, None, w, l, kind, gates, sides, "top")
+    tail["nets"] = nets
+    ptap_y = tail["bottom"] - 0.5
     tap(d, xs[0] - 0.2, ptap_y - 0.41, right, ptap_y, "ptap")
 
     # stubs from every terminal to its track or rail
@@ -182,6 +205,17 @@ def draw(layout):
                     stubs.append((net, x, vref_y, y))
                 else:
                     to_track(net, x, y)
+    # the tail: source down to the tap, drain up to its pairp column, gate onto the bias track
+    ymid = (tail["bottom"] + tail["top"]) / 2
+    source_x, drain_x = tail["columns"]
+    rise(d, source_x, ymid, ptap_y - 0.2)
+    stubs.append(("vss", source_x, ptap_y - 0.2, ymid))
+    pair_mid = (pairp["bottom"] + pairp["top"]) / 2
+    rise(d, drain_x, ymid, pair_mid)
+    stubs.append(("tailp", drain_x, ymid, pair_mid))
+    (net, gate_x, gate_y), = tail["contacts"]
+    d.via(gate_x, gate_y, "met1", "met2")
+    spans.setdefault("bias", []).append(gate_x)
     check_stubs(stubs)
 
     # divider taps down to their tracks in met3
@@ -197,14 +231,17 @@ def draw(layout):
     for net in ("ok", "bias_ok"):
         spans[net].append(0.3)
     spans["vref"].append(0.3)
+    spans["bias"].append(0.3)
 
     # tracks
+    rows = {"vref": vref_y, "bias": bias_y}
     for net, points in spans.items():
-        y = vref_y if net == "vref" else track_y[net]
+        y = rows.get(net, track_y.get(net))
         d.wire("met2", [(min(points), y), (max(points), y)], 0.2)
     for net in ("ok", "bias_ok"):
         d.label("met2", net, 0.3, track_y[net])
     d.label("met2", "vref", 0.3, vref_y)
+    d.label("met2", "bias", 0.3, bias_y)
 
     # vdd: first unit's bottom end down to the well tap
     x = centre[first]

@@ -18,9 +18,10 @@ rvifb vifb vss 1meg
 ren en vss 1g
 .ends bias_ref
 
-.subckt supply_ok vdd vss vref bias_ok ok
+.subckt supply_ok vdd vss vref bias_ok ok bias
 rok ok vdd 1k
 rbias bias_ok vss 1meg
+rib bias vss 1meg
 .ends supply_ok
 
 .subckt sa_latch vdd vss inp inn clk en q qb
