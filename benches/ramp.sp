@@ -58,7 +58,7 @@ meas tran vref_end avg v(vref) from=$&settled_from to=$&t_last
 meas tran iout_end avg i(vsense) from=$&settled_from to=$&t_last
 meas tran imon avg i(vmon) from=$&settled_from to=$&t_last
 meas tran rdy_last find v(rdy) at=$&rdy_at
-meas tran cal_low min v(xdut.cal) from=0 to=$&t_last
+meas tran cal_end find v(xdut.cal) at=$&rdy_at
 let ramp_vout_err_mv = (vout_end - 1.2)*1000
 let ramp_vref_err_mv = (vout_end - 2*vref_end)*1000
 let ramp_rdy = rdy_last gt 0.9
@@ -71,7 +71,7 @@ echo "ramp_iout_ua = $&ramp_iout_ua"
 echo "supply_ok_ua = $&supply_ok_ua"
 
 * release and search, where the search ran
-if cal_low < 0.9
+if cal_end < 0.9
   meas tran t_cal when v(xdut.cal)=0.9 fall=1
   meas tran t_good when v(xdut.xcore.xsupply.good)=0.75 rise=1
   meas tran vdd_good find v(vdd) at=t_good

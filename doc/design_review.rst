@@ -364,3 +364,67 @@ The macro's pins were read against what an integrator of an always-on regulator 
        ``stored_code_error``, ``stored_code_match`` (within 0.5 mV of the search's error),
        ``stored_code_regulation_time`` (30 us) and ``stored_code_rdy_after_regulation``. The controller's testbench
        loads seven codes and all 32, and changes ``load`` and ``code_in`` during a search and after ``rdy``.
+
+Fourth round: the contract with the chip around the macro
+----------------------------------------------------------
+
+The macro was read from the chip around it: its supply, its reference and its clock (R22 to R26). Each case was
+run on the landed decks before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - Calibrated at tt, 50 uA, clock stopped after ``rdy``: a 5 us dip to 1.2 or 1.0 V rides through, but a dip to
+       0.8, 0.5 or 0 V raises ``cal`` and leaves VOUT at 0 V with ``rdy`` low for good. Below about 0.5 V the bias
+       reference's ``ok`` collapses, a true reset that needs clock edges; at 0.8 V the co-simulated controller read
+       ``ok`` against half the nominal supply and reset where the logic would not.
+     - the always-on rail dies
+     - ``rdy`` low requests the clock: the clock must run whenever ``rdy`` is low and may stop while it is high. The
+       controller's input bridges judge each level against the actual supply. The datasheet gives the dip depth at
+       which the controller resets at each corner.
+     - ``brownout`` bench with the clock run by ``rdy``, dips to 1.40, 1.0, 0.5 and 0 V at every corner: rows
+       ``dip_recovery``, ``dip_rdy`` and ``dip_code`` (98 us after the supply returns). The 1.40 V rows with the
+       clock stopped stay at 50 and 200 uA. The controller's testbench takes the bias down after ``rdy`` with the
+       clock stopped and restarts the clock when ``rdy`` falls, for a searched, a saturated and a stored code.
+   * - R23
+     - The datasheet told the user to keep a stored code in the always-on domain, which VOUT feeds and which is off
+       while EN is low, and floating ``load`` and ``code_in`` pins load an arbitrary code with ``sat`` low.
+     - false advice
+     - ``load`` and ``code_in`` come from logic on VDD that stays powered while EN is low, and are never left
+       floating (README pin table and modes, datasheet).
+     - Documents (read).
+   * - R24
+     - The supply detector's level is 2.5 x VREF and its tail is biased from VREF. With VREF held at 0 V on a 10 us
+       ramp with EN tied high it released at 1.16 V and ``rdy`` rose with VOUT at 0 V; with VREF rising after the
+       ramp (tau = 30 us) the search ran on a VREF near 0.4 V.
+     - fail-unsafe flag, wrong trim
+     - A second comparator in ``supply_ok`` holds the search until VREF is above 5/19 of VDD (0.42 to 0.51 V over
+       the corners), its tail biased from the first stage's bias line and not from VREF. The datasheet states how
+       settled VREF must be when the search starts.
+     - ``ramp`` bench at every corner: rows ``vref_missing_rdy`` and ``vref_missing_pass`` with VREF at 0 V, row
+       ``vref_lagging`` with VREF rising as 0.6 V x (1 - exp(-t/30 us)) from the ramp's end. ``vref_level`` bench
+       prints the present and absent levels.
+   * - R25
+     - ``rdy`` was described as high once VOUT is in regulation, but it stays high through a sustained sag below
+       dropout.
+     - a flag that claims too much
+     - ``rdy`` is described as a calibration-done flag, not a power-good one. No power-good output was added.
+     - Documents (read).
+   * - R26
+     - Comments that were not true: ``pass_fb``'s XMH "beats Mpf", ``miller_cap``'s "48 us in cal", and
+       ``sa_latch``'s XMAB as a copy of a stage-1 finger at another Vsd. The brownout bench did not look at VOUT's
+       overshoot on the 1 us recovery edge.
+     - comments, an unwatched figure
+     - The comments state what was measured. XMAB's current at each corner's VPM and supply is 0.68 to 0.95 uA,
+       3 to 7% above a finger's, because the fingers sit at 0.41 to 0.52 V Vsd, not 0.1 to 0.2 V; the tail it sets
+       gives a preamplifier gain of 4.5 to 5.3 against the 3 needed, so its size stays. An anti-windup clamp on V1
+       lowers the overshoot after a dip.
+     - ``latch_decides`` at every corner and both temperatures. Row ``dip_overshoot`` (at most 1.35 V) on the
+       ``brownout`` runs; it is not met at every dip, and signoff/pending holds it with its figures.

@@ -64,16 +64,26 @@ before EN rises until `rdy`. Changes after that wait for the next enable.
 
 While EN is low, or until the bias reference reports ok (`bias_ok`), the controller is held in reset with `cal`
 high: the pass device is held off, Cc is open with its inner plate at VT, and the second stage's pull-down is off.
-After release it waits until `supply_ok` reports the supply above about 1.5 V, then 32 cycles for the bias, then
-decides five bits, MSB first, in three cycles each (set the bit with V1 clamped to VT, release, strobe the latch).
-`cal` then falls, VOUT soft-starts, and `rdy` rises 16 cycles later. The sequence takes 64 cycles from the release,
-so `rdy` comes about 67 us after EN at 1 MHz. The code is held until EN falls, and you can stop the clock once `rdy`
-is high: the controller holds its code without it. The clock must run whenever EN rises.
+After release it waits until `supply_ok` reports the supply above about 1.5 V and VREF present, then 32 cycles for
+the bias, then decides five bits, MSB first, in three cycles each (set the bit with V1 clamped to VT, release,
+strobe the latch). `cal` then falls, VOUT soft-starts, and `rdy` rises 16 cycles later. The sequence takes 64 cycles
+from the release, so `rdy` comes about 67 us after EN at 1 MHz. The code is held until EN falls.
 
-Only EN and `bias_ok` reset the controller. A supply dip that the regulator rides through (for example 5 us at
-1.40 V) lowers `supply_ok`, which holds or restarts the search while it runs but does nothing once `rdy` is high, so
-the code is kept with the clock stopped and the loop recovers by itself. A power cycle takes the bias down with it,
-which resets every register whatever state it powered up in.
+`rdy` low requests the clock. The clock must run whenever `rdy` is low, after EN rises and after a supply dip deep
+enough to reset the controller, and you can stop it while `rdy` is high: the controller holds its code without it.
+`rdy` marks the calibration done and the code valid. It is not a power-good flag, and it stays high through a sag of
+the supply below dropout.
+
+Only EN and `bias_ok` reset the controller. A supply dip that the logic survives (5 us at 1.40 or 1.0 V at every
+corner) lowers `supply_ok`, which holds or restarts the search while it runs but does nothing once `rdy` is high, so
+the code is kept with the clock stopped and the loop recovers by itself. A deeper dip takes the bias down with it,
+which resets every register whatever state it was left in: `rdy` falls, the clock runs again, and the search
+repeats. The datasheet gives the depth at which that happens at each corner.
+
+The supply detector's level is 2.5 x VREF, so a missing reference would release it early. A second comparator in
+`supply_ok` therefore holds the search until VREF is above 5/19 of VDD, with a tail biased from the first stage's
+bias line rather than from VREF. With VREF missing, `rdy` stays low and the pass device stays off. The trim step
+scales with VREF, so VREF must be within 1% of its final value when the search starts, 34 cycles after the release.
 
 With EN tied to VDD, the search starts once VDD is above the release level of `supply_ok`. On a ramp of 1 ms or
 longer the search runs on a supply still rising just above that level, and on a ramp of 10 ms or longer the supply
@@ -90,10 +100,11 @@ is practically at that level throughout; both leave the same error as an enable.
 The times are at 1 MHz over the three corners, from the `main` and `stored` benches of `signoff run
 signoff/inulo.toml`. In the search, `sat` rises with `rdy` only when every decision went the same way, which needs an
 offset within half a step of either end of the trim range or past it. The error after calibration is then no longer
-bounded by half a step. With a stored code `sat` stays low. You can
-store `code` once `rdy` is high and restart from it with `load` high, which skips the search and lands on the same
-output. Once `rdy` is high every mode keeps `code`, `sat` and `rdy` through a supply dip that the regulator rides
-through, as in the search.
+bounded by half a step. With a stored code `sat` stays low. You can store `code` once `rdy` is high and restart
+from it with `load` high, which skips the search and lands on the same output. Keep the stored code, `load` and
+`code_in` in logic on VDD that stays powered while EN is low, since VOUT and the domain it feeds are off then, and
+never leave these pins floating, since a floating pin loads an arbitrary code with `sat` low. Once `rdy` is high
+every mode keeps `code`, `sat` and `rdy` through a supply dip that the logic survives, as in the search.
 
 ## Layout
 

@@ -17,14 +17,14 @@ the pass gate to VDD that damps the inner loop.
 | `vdd` | supply | 1.62 to 1.98 V |
 | `vss` | supply | ground |
 | `vout` | output | 1.200 V, 50 to 200 uA, 300 pF of external decoupling |
-| `vref` | input | 0.6 V reference, gate load only |
+| `vref` | input | 0.6 V reference, gate load only; within 1% of its value when the search starts |
 | `en` | input | CMOS level on vdd; low holds the output off and resets the controller |
-| `clk` | input | calibration clock, 0.8 to 1.2 MHz; it must run whenever EN rises, and may stop once `rdy` is high |
-| `rdy` | output | high 16 cycles after calibration ends, once VOUT is in regulation |
+| `clk` | input | calibration clock, 0.8 to 1.2 MHz; it must run whenever `rdy` is low, and may stop while `rdy` is high |
+| `rdy` | output | calibration done: high 16 cycles after calibration ends, once VOUT has settled; low requests the clock. Not a power-good flag: it stays high through a supply sag below dropout |
 | `sat` | output | high with `rdy` when the search ended at code 0 or 31 with every decision the same way |
 | `code0` to `code4` | output | the trim code in use, `code0` the LSB; valid while `rdy` is high, held with the clock stopped |
-| `load` | input | high as EN rises to start from `code_in` without a search |
-| `code_in0` to `code_in4` | input | the code that `load` applies, `code_in0` the LSB |
+| `load` | input | high as EN rises to start from `code_in` without a search; from logic on `vdd` that stays powered while EN is low, never floating |
+| `code_in0` to `code_in4` | input | the code that `load` applies, `code_in0` the LSB; driven as `load` is |
 
 ## Operating conditions
 
@@ -79,11 +79,12 @@ as an enable.
 
 `load` and `code_in` are read once, on the first clock edge after the reset's release, so they must hold still from
 before EN rises until `rdy`. A change after that waits for the next enable. To restart from a stored code, read
-`code` once `rdy` is high, keep it in the always-on domain, and raise `load` with that code on `code_in` before the
-next enable. The macro then lands on the output that the search gave, in a third of the time, and `sat` stays low.
-A low supply before `rdy` holds the pass off and keeps the stored code, which is handed over once the supply
-detector reports the supply back. Once `rdy` is high every mode keeps `code`, `sat` and `rdy` through a supply dip
-that the regulator rides through.
+`code` once `rdy` is high, keep it in logic on VDD that stays powered while EN is low, and raise `load` with that
+code on `code_in` before the next enable. Do not keep it in the domain that VOUT feeds, which is off while EN is low,
+and never leave `load` or `code_in` floating: a floating pin loads an arbitrary code with `sat` low. The macro then
+lands on the output that the search gave, in a third of the time, and `sat` stays low. A low supply before `rdy`
+holds the pass off and keeps the stored code, which is handed over once the supply detector reports the supply back.
+Once `rdy` is high every mode keeps `code`, `sat` and `rdy` through a supply dip that the logic survives.
 
 In the search, `sat` rises with `rdy` when every decision went the same way, that is when the search ended at code 0
 or 31. That needs an offset within half a step of either end of the trim range or past it, so `sat` high means that
