@@ -18,4 +18,8 @@ XMSPb ni cal v1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 * inner plate held at VT in cal
 XMHN ni cal vt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; slow is fine, 48 us in cal
 XMHP ni calb vt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same
+
+* V1 held within a threshold of VT
+XMWa vdd vt v1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, two 2 um fingers about one V1 column: off at V1 = VT, and 4 um cuts the overshoot after a 1.0 V dip from 1.55 to 1.37 V at tt
+XMWb vdd vt v1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same
 .ends
