@@ -16,11 +16,8 @@ XMSPa ni cal v1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 XMSPb ni cal v1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same
 
 * inner plate held at VT in cal
-* While EN is low the plate sits at VT's disabled level, 1.15 to 1.82 V. From EN it follows VT down through the bias
-* start and back up to 0.78 to 1.46 V, and with a stored code cal ends 4.5 to 5.5 us after EN. The plate is within
-* 2 mV of VT by then at tt and ff_hot. At ss_cold VT near 0.78 V leaves both switches near threshold, and the plate
-* is still 53 mV low. VOUT starts from ground at that hand-over, so the error is lost in the soft start. Switches four
-* times wider settle the plate and leave EN to regulation at 9.9 us against 9.8 us.
+* With a stored code cal ends 4.5 to 5.5 us after EN, when the plate can still be 53 mV below VT at ss_cold. VOUT
+* starts from ground at that hand-over, so the difference is lost in the soft start.
 XMHN ni cal vt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, a plate error at hand-over costs nothing
 XMHP ni calb vt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same
 

@@ -12,10 +12,8 @@ XMP7 vout vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 
 XMP8 vout vg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same
 
 * hold: lifts VG to VDD in cal
-* In cal XMNH grounds ea_stage2's mirror gate, so its pull-down is off, and Mpf pulls VG up as XMH does. Only the off
-* mirror's leakage pulls against XMH then, under 0.1 nA at ff_hot. The work comes when EN falls from regulation.
-* XMH lifts VG from 0.30 to 0.88 V at 200 uA with up to 204 uA, and the pass device is below 1 uA within 2.3 ns. It then
-* carries Cdmp's discharge through Rdmp, about 17 uA for under 1 us.
+* In cal the stage-2 pull-down is gated off and Mpf pulls VG up as XMH does. XMH's real work is when EN falls from
+* regulation: it lifts VG with up to 204 uA, then carries Cdmp's discharge through Rdmp, about 17 uA for under 1 us.
 XMH vg holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps VG within 85 mV of VDD under Rdmp's 17 uA
 
 * divider, 2 x 2 matched units of 100 kOhm, each as eight series segments of 53.75 um

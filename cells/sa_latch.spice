@@ -8,14 +8,9 @@
 * tail at the low end. The tail mirrors XMAB, a stage-1 mirror finger's size with its gate at VT, so it carries the
 * first stage's PTAT current over res_high_po. The gain, I*RL/(2 n UT), is 4.5 to 5.3 over the corners, both
 * temperature ends and 1.62 to 1.98 V.
-* A gain of 3 is enough. It holds the latch pair's 9 mV sigma to 3 mV at V1, under this pair's own 4 mV, and both
-* sit far under the half step at V1 (54 mV at ff_hot). That takes a tail of 1.1 uA at ss_cold and 1.7 uA at ff_hot.
-* At ss_cold and -20 C XMABE, with its gate at VDD and its source on the 0.66 V diode, passes about 1.1 uA at most,
-* which caps the tail near 2.7 uA.
-* XMAB keeps a finger's w=1 l=2 to track the first stage over process and temperature. Its Vsd is 0.79 to 1.43 V
-* against a finger's 0.41 to 0.52 V, which adds 3 to 7%, and 1 to 4% more from 1.62 to 1.98 V. An l=4 copy at the
-* same W/L halves that supply term but gives only 0.84 to 0.94 of a finger. The tail moves 6 to 15% over the supply
-* range anyway, with XMAT's Vds.
+* A gain of 3 is enough to hold the latch pair's offset under the preamplifier's own, which takes a tail of 1.1 uA
+* at ss_cold and 1.7 uA at ff_hot. XMAB keeps a finger's size to track the first stage. Its Vsd of 0.79 to 1.43 V
+* against a finger's 0.41 to 0.52 V adds 3 to 7%.
 XMAB nb inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a finger's size on VT, the low-impedance input, 0.68 to 0.95 uA
 XMABE nb en nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off after cal, so no standby current
 XMADa nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail diode, two fingers
