@@ -402,3 +402,22 @@ tt (tramp = 100 us) kept about 100 time points per microsecond after `rdy` again
 microsecond than `main`, whose pulse source ends after a counted number of cycles. The clock is now an XSPICE
 oscillator gated by `rdy` in the digital domain (`benches/include/clock_request.spice`), so a held clock leaves no
 edges: a standalone test of the gate gives 10 points per microsecond once it closes.
+
+## Overshoot when the supply returns from a dip
+
+The brownout bench now prints the highest VOUT from a dip to 98 us after the supply returns, against 1.35 V. Before
+any change the extracted macro reached 1.3525 V after a dip to 1.40 V and 1.5455 V after a dip to 1.0 V at tt,
+1.3728 and 1.8998 V at ff_hot (`signoff sim signoff/inulo.toml brownout --corner tt,ss_cold,ff_hot --samples 0 --at
+iload=50u --at vdip=1.4,1.0`). Two mechanisms add up. In dropout the first stage winds V1 far below VT, so when the
+supply comes back stage 2's pull-down keeps the pass gate at ground for the whole 1 us edge and the pass runs at
+full drive. And even where the loop still regulates in the dip (1.40 V at tt), VG lags a 0.4 V/us supply edge by
+about 60 mV of VSG, which is the regulator's supply rejection near 0.3 to 1 MHz (11 to 13 dB at 100 kHz).
+
+| Attempt | What changed | Figure | Why it fell short |
+|---|---|---|---|
+| 1 | source-follower clamp from VDD to V1, gate on VT, lvt 1/0.15 um, schematic | 1.0 V dip: 1.500 to 1.384 V at tt, 1.829 to 1.667 V at ff_hot; 1.40 V dip unchanged (1.336 V at tt) | the clamp holds V1 only an lvt threshold (about 0.4 V) below VT, and it does nothing for the line edge |
+| 2 | 1 pF MIM straight from VG to VDD beside Rdmp-Cdmp, with the clamp, schematic | inner-loop margin -61 deg at tt, 50 uA, 105 C | the capacitance at VG moves the inner Miller loop's pole down; rejected |
+| 3 | the clamp as 4/0.15 um in `miller_cap`, drawn and extracted | 1.0 V dip: 1.366 V at tt, 1.283 V at ss_cold, 1.651 V at ff_hot; 1.40 V dip 1.3525, 1.2947 and 1.3728 V | kept, since it costs no margin (68.3 deg worst) and no current; the line edge and the remaining windup at ff_hot are untouched |
+
+Row `dip_overshoot` stays in signoff/pending with these figures. A pull-down whose current is limited to a few times
+its rest value, so that the feed-forward pull-up wins as soon as the first stage turns, is the next step.
