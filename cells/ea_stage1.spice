@@ -5,15 +5,16 @@
 
 * bias branches from ib1
 XMNB bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 uA diode, long for mirror accuracy
-XMNP vbp bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 uA into the tail diode
-XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail reference, 1/6 of the tail
-XMNQ vcp bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; 0.5 uA for the PMOS cascode bias
-XMPC vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak diode, vcp one Vdsat below the mirror
-XMPQ vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; 0.5 uA for the NMOS cascode bias
-XMNC vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak diode, folding nodes near 0.25 V
+XMNP vbp bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; 0.5 uA into the tail diode, half the diode's width
+XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.51 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; tail reference, 1/12 of the tail; 0.51 um because the narrow leg carries more current per width, which centres the tail on 6 uA over the corners
+XMNQ vcp bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; 0.25 uA for the PMOS cascode bias, long at minimum width
+XMPC vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak diode, vcp one Vdsat below the mirror; strong inversion, so its length follows the current
+XMPQ vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; 0.25 uA for the NMOS cascode bias
+XMNC1 vcn vcn vcns vss sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak diode in two halves, folding nodes near 0.25 V at 0.25 uA; past the longest bin as one device
+XMNC2 vcns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; lower half
 
 * tail, 6 uA
-XMT1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3x the reference per half
+XMT1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 6x the reference per half
 XMT2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; second half of the tail
 
 * input pair, ABBA with dummies, each half in four 5 um fingers

@@ -3,6 +3,7 @@ from devices import Drawing, drop, join, mos, rise, strap, tap
 
 S1_GAP = 0.4
 S1_DUMMY_GAP = 0.27
+RIGHT = 26.6
 
 
 
@@ -103,8 +104,8 @@ def draw(layout):
     # bias mirror beside the sinks: diode, vbp and vcp legs
     sb = st - 2.75
     mnb = mos(d, -8.725 - 0.5 - 4.58, sb, 1.0, 4.0, 1, "nfet", gate="bottom")
-    mnp = mos(d, 8.725 + 0.5, sb, 1.0, 4.0, 1, "nfet", gate="bottom")
-    mnq = mos(d, mnp["right"] + 0.5, sb, 0.5, 4.0, 1, "nfet", gate="bottom")
+    mnp = mos(d, 8.725 + 0.5, sb, 0.5, 4.0, 1, "nfet", gate="bottom")
+    mnq = mos(d, mnp["right"] + 0.5, sb, 0.5, 8.0, 1, "nfet", gate="bottom")
     bar_y = sb - 0.375
     d.box("poly", mnb["left"] + 0.29, sb - 0.55, mnq["right"] - 0.29, sb - 0.2)
     bx = mnb["columns"][0]
@@ -115,32 +116,36 @@ def draw(layout):
 
     # substrate tap
     pt = -11.6
-    px1, px2 = -19.4, 22.2
+    px1, px2 = -19.4, 23.6
     tap(d, px1, pt, px2, pt + 0.41, "ptap")
     d.label("met1", "vss", px1 + 1.0, pt + 0.2)
     for x in (sc[1], sc[3], mnb["columns"][1], mnp["columns"][0], mnq["columns"][0]):
         rise(d, x, sb + 0.3, pt + 0.2)
 
     # bias diodes for the cascodes
-    mpc = mos(d, 9.8, kt - 0.42, 0.42, 8.0, 1, "pfet_lvt", gate="top")
+    mpc = mos(d, 9.8, kt - 0.42, 0.42, 14.0, 1, "pfet_lvt", gate="top")
     rise(d, mpc["columns"][0], kt - 0.2, rail_y + 0.2)
     drop(d, mpc["columns"][1], kt - 0.2, vcp_y)
     d.via(*mpc["gate"], "met1", "met2")
-    mnc = mos(d, 9.3, ct - 1.0, 0.42, 12.0, 1, "nfet", gate="bottom")
+    # vcn diode in two halves, the upper one under the NMOS cascodes and the lower one beside the sinks
+    mnc = mos(d, 9.225, ct - 1.0, 0.42, 13.0, 1, "nfet", gate="bottom")
     drop(d, mnc["columns"][0], ct - 0.8, vcn_y)
     d.via(*mnc["gate"], "met1", "met2")
-    rise(d, mnc["columns"][1], ct - 0.8, pt + 0.2)
+    mnd = mos(d, 9.225, -7.9, 0.42, 13.0, 1, "nfet", gate="top")
+    rise(d, mnd["gate"][0], mnd["gate"][1], vcn_y)
+    rise(d, mnc["columns"][1], ct - 0.8, mnd["bottom"] + 0.2)
+    rise(d, mnd["columns"][0], mnd["bottom"] + 0.2, pt + 0.2)
 
     # vcp from its NMOS leg
     qx_vcp = mnq["columns"][1]
     drop(d, qx_vcp, sb + 0.25, sb + 1.2, "met3")
     d.wire("met3", [(qx_vcp, sb + 1.2), (qx_vcp, vcp_y)], 0.3)
     d.via(qx_vcp, vcp_y, "met2", "met3")
-    strap(d, vcp_y, centres[0], qx_vcp)
+    strap(d, vcp_y, centres[0], max(qx_vcp, mpc["columns"][1]))
 
     # top well tap
-    tap(d, -10.6, rail_y, 24.8, rail_y + 0.41, "ntap")
-    d.box("nwell", -10.6, kt - 1.0 - 0.3, 24.8 + 0.4, rail_y + 0.41 + 0.2)
+    tap(d, -10.6, rail_y, RIGHT, rail_y + 0.41, "ntap")
+    d.box("nwell", -10.6, kt - 1.0 - 0.3, RIGHT + 0.4, rail_y + 0.41 + 0.2)
     d.label("met1", "vdd", -10.0, rail_y + 0.2)
 
     # input pair, D A B B A D, four fingers a device, gates below
@@ -193,8 +198,8 @@ def draw(layout):
 
     # tail and vbp diode, vcn leg
     mt = mos(d, dummies[1]["right"] + S1_GAP, ib, 3.0, 2.0, 2, "pfet_lvt", gate="bottom")
-    mpb = mos(d, mt["right"] + S1_GAP, ib, 1.0, 2.0, 1, "pfet_lvt", gate="bottom")
-    mpq = mos(d, mpb["right"] + S1_GAP, ib, 0.5, 2.0, 1, "pfet_lvt", gate="bottom")
+    mpb = mos(d, mt["right"] + S1_GAP, ib, 0.51, 2.0, 1, "pfet_lvt", gate="bottom")
+    mpq = mos(d, mpb["right"] + S1_GAP, ib, 0.5, 4.0, 1, "pfet_lvt", gate="bottom")
     d.box("poly", mt["left"] + 0.29, ib - 0.55, mpq["right"] - 0.29, ib - 0.2)
     drop(d, mt["columns"][1], ib + 1.0, tail_y)
     strap(d, tail_y, columns[0], mt["columns"][1])
@@ -207,8 +212,8 @@ def draw(layout):
     # vbp from its NMOS leg
     nx = mnp["columns"][1]
     vbp_y = ib + 1.6
-    d.via(nx, sb + 0.5, "met1", "met3")
-    d.wire("met3", [(nx, sb + 0.5), (nx, vbp_y), (vx, vbp_y)], 0.3)
+    d.via(nx, sb + 0.25, "met1", "met3")
+    d.wire("met3", [(nx, sb + 0.25), (nx, vbp_y), (vx, vbp_y)], 0.3)
     drop(d, vx, ib + 0.5, vbp_y, "met3")
 
     # vcn from its PMOS leg
@@ -239,14 +244,14 @@ def draw(layout):
     d.label("met2", "calb", edge, calb_y)
 
     # bottom well tap, well over the input pair
-    tap(d, -14.6, bt, 24.8, bt + 0.41, "ntap")
-    d.box("nwell", -14.6, bt - 0.2, 24.8 + 0.4, it + 1.6)
+    tap(d, -14.6, bt, RIGHT, bt + 0.41, "ntap")
+    d.box("nwell", -14.6, bt - 0.2, RIGHT + 0.4, it + 1.6)
 
     # ptap down the left side, beside the NMOS switches
     tap(d, px1, bt, px1 + 0.41, pt, "ptap")
 
     # vdd spine
-    spine = 24.6
+    spine = RIGHT - 0.2
     for y in (rail_y + 0.2, bt + 0.2):
         d.via(spine, y, "met1", "met3")
     d.wire("met3", [(spine, rail_y + 0.2), (spine, bt + 0.2)], 0.6)
