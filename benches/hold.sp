@@ -5,6 +5,7 @@
 .include $ROOT/cells/inulo_core.spice
 .include $ROOT/cells/inulo_logic.spice
 .include $ROOT/cells/inulo.spice
+.include $ROOT/benches/include/clock_request.spice
 
 xdut vdd 0 vout vref en clk rdy sat code0 code1 code2 code3 code4 0 0 0 0 0 0 inulo
 
@@ -26,7 +27,8 @@ rref vrefs vref 10k
 cref vref 0 1p
 vens ens 0 pwl(0 0 120u 0 120.002u {vdd})
 ren ens en 1k
-vclks clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* the clock starts shortly before EN, as the controller is held in reset until then
+xrequest vdd 0 rdy clks clock_request t_start=118u
 rclk clks clk 1k
 
 .ic v(xdut.xcore.vg)={vdd}

@@ -71,11 +71,13 @@ echo "ramp_iout_ua = $&ramp_iout_ua"
 echo "supply_ok_ua = $&supply_ok_ua"
 
 * release and search, where the search ran
+* The release is the last rise of ok: below about 1 V the detector's output can rise for a moment before its
+* comparators are biased, while the clock has not started.
 if cal_end < 0.9
   meas tran t_cal when v(xdut.cal)=0.9 fall=1
-  meas tran t_good when v(xdut.xcore.xsupply.good)=0.75 rise=1
+  meas tran t_good when v(xdut.xcore.xsupply.good)=0.75 rise=last
   meas tran vdd_good find v(vdd) at=t_good
-  meas tran t_ok when v(xdut.ok)=0.75 rise=1
+  meas tran t_ok when v(xdut.ok)=0.75 rise=last
   meas tran vdd_ok find v(vdd) at=t_ok
   meas tran vref_ok find v(vref) at=t_ok
   meas tran vout_cal_max max v(vout) from=0 to=t_cal

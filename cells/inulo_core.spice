@@ -5,7 +5,7 @@
 xbias vdd vss en vref ib1 iu bias_ok vix vix bias_ref
 xdac vdd vss d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b folda foldb iu cal calb trim_dac
 
-* reset release, bias started and supply high
+* search release: bias started, supply high and VREF present
 xsupply vdd vss vref bias_ok ok ib1 supply_ok
 
 * error amplifier

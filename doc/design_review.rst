@@ -406,7 +406,7 @@ run on the landed decks before the fix.
        ramp (tau = 30 us) the search ran on a VREF near 0.4 V.
      - fail-unsafe flag, wrong trim
      - A second comparator in ``supply_ok`` holds the search until VREF is above 5/19 of VDD (0.42 to 0.51 V over
-       the corners), its tail biased from the first stage's bias line and not from VREF. The datasheet states how
+       the corners and both temperature ends), its tail biased from the first stage's bias line and not from VREF. The datasheet states how
        settled VREF must be when the search starts.
      - ``ramp`` bench at every corner: rows ``vref_missing_rdy`` and ``vref_missing_pass`` with VREF at 0 V, row
        ``vref_lagging`` with VREF rising as 0.6 V x (1 - exp(-t/30 us)) from the ramp's end. ``vref_level`` bench
@@ -427,4 +427,5 @@ run on the landed decks before the fix.
        gives a preamplifier gain of 4.5 to 5.3 against the 3 needed, so its size stays. An anti-windup clamp on V1
        lowers the overshoot after a dip.
      - ``latch_decides`` at every corner and both temperatures. Row ``dip_overshoot`` (at most 1.35 V) on the
-       ``brownout`` runs; it is not met at every dip, and signoff/pending holds it with its figures.
+       ``brownout`` runs: missed at four of twelve points, worst 1.65 V after a 1.0 V dip at ff_hot, and open in
+       signoff/pending after six recorded attempts (design notes, "Overshoot when the supply returns from a dip").

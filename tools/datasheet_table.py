@@ -23,6 +23,7 @@ FIGURES = [
     ("Trim step at the input", "dac", "dac_step_mv", "mV", 1),
     ("Trim range at the input, each side", "dac", "dac_span_mv", "mV", 1),
     ("Supply level that starts the search", "ramp", "search_release_v", "V", 1),
+    ("VREF that the supply detector reports present", "vref_level", "vref_present_v", "V", 1),
     ("Output error from a stored code", "stored", "stored_err_mv", "mV", 1),
     ("EN to regulation from a stored code", "stored", "stored_t_reg_us", "us", 1),
     ("EN to rdy from a stored code", "stored", "stored_t_rdy_us", "us", 1),
@@ -32,8 +33,9 @@ FIGURES = [
     ("Output noise density at 10 kHz", "noise", "density_10k_nv", "nV/rtHz", 1),
 ]
 CORNERS = ("tt", "ss_cold", "ff_hot")
-# runs at a clock other than the nominal 1 MHz have rows of their own in the datasheet
-LEFT_OUT = ("fclk",)
+# runs at a clock other than the nominal 1 MHz, with a missing or lagging reference, or through a supply dip have
+# rows of their own in the datasheet
+LEFT_OUT = ("fclk", "tau_ref", "vref_final", "vdip")
 LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 

@@ -20,7 +20,7 @@ Design", section 3.1, with a series RC from the pass gate to VDD that damps the 
                trim_dac ----------+    +------------------------------------------+      |
              (folding nodes)            V1 <----------- miller_cap (Cc, 8 pF) <----------+
                                         V1, VT --> sa_latch --> cmp
-  VDD, VREF, bias_ok --> supply_ok --> ok (to the logic)
+  VDD, VREF, ib1, bias_ok --> supply_ok --> ok (to the logic)
   CLK, EN, bias_ok, ok, cmp, LOAD, CODE_IN --> inulo_logic (I/O buffers, bridges, controller)
                                           --> cal, clamp, strobe, d0..d4 (to the core); RDY, SAT, CODE (out)
 ```
@@ -28,11 +28,11 @@ Design", section 3.1, with a series RC from the pass gate to VDD that damps the 
 | Cell | Contents | View in sign-off |
 |---|---|---|
 | `bias_ref` | weak-inversion beta multiplier (lvt, K = 8), start-up that draws nothing once started, `ok` output (`bias_ok`), V-to-I loop that forces VREF across Rdac for the DAC units | drawn, extracted |
-| `supply_ok` | 10 MOhm res_high_po divider against VREF with hysteresis, ANDed with the bias reference's `ok`; starts the search above about 1.5 V | drawn, extracted |
+| `supply_ok` | 10 MOhm res_high_po divider against VREF with hysteresis, and VREF against 5/19 of the divider with a tail from `ib1`, ANDed with the bias reference's `ok`; starts the search above about 1.5 V with VREF present | drawn, extracted |
 | `trim_dac` | 5-bit binary PMOS current DAC into the first stage's folding nodes, with a half unit that is dumped during the comparisons and joins folda after them | drawn, extracted |
 | `ea_stage1` | folded cascode with a PMOS-lvt input pair, input short to VREF in cal, V1 clamp to VT | drawn, extracted |
 | `ea_stage2` | Mp7 into a 1:4 NMOS mirror (pull-down, off in hold), Mpf from VPM (feed-forward pull-up), Rdmp-Cdmp | drawn, extracted |
-| `miller_cap` | 8 pF of cap_mim_m3_1 behind an lvt transmission gate with its bodies on the rails, inner plate held at VT in cal | drawn, extracted |
+| `miller_cap` | 8 pF of cap_mim_m3_1 behind an lvt transmission gate with its bodies on the rails, inner plate held at VT in cal, an lvt source follower that holds V1 within a threshold of VT through supply dips | drawn, extracted |
 | `pass_fb` | 40/0.5 um pfet_01v8 pass device, 4 x 100 kOhm res_high_po divider with Cff, hold switch | drawn, extracted |
 | `sa_latch` | preamplifier with equal resistive loads and a tail copied from the first stage's mirror (on only during cal), StrongARM latch, SR output stage | drawn, extracted |
 | `io_inv`, `io_buf` | transistor buffers between the controller's bridges and the analog inputs | drawn, extracted |
@@ -120,97 +120,101 @@ Top row, left to right, `ea_stage1`, `trim_dac`, `ea_stage2` and `miller_cap`; b
 
 | Cell | Area | Budget | Matching |
 |---|---|---|---|
-| `ea_stage1` | 1048 um2 | 4000 um2 | input pair ABBA with dummies at both ends, folding sinks, PMOS mirror and cascodes interdigitated |
+| `ea_stage1` | 1091 um2 | 4000 um2 | input pair ABBA with dummies at both ends, folding sinks, PMOS mirror and cascodes interdigitated |
 | `trim_dac` | 3577 um2 | 4000 um2 | one 7 x 7 array of equal units in a ring of dummies, each bit symmetric about the centre, reference-diode units spread through it, half unit at the centre, folding wires of equal length |
 | `ea_stage2` | 4544 um2 | 5000 um2 | NMOS mirror diode among its four outputs with Mp7 beside it, Mpf pair interdigitated, Rdmp of 8 res_high_po segments, Cdmp MIM |
-| `miller_cap` | 5015 um2 | 6000 um2 | four MIM units in 2 x 2 with the top plate on VOUT |
+| `miller_cap` | 5015 um2 | 6000 um2 | four MIM units in 2 x 2 with the top plate on VOUT; V1 clamp as two fingers about one V1 column |
 | `bias_ref` | 10602 um2 | 12000 um2 | XM1, the eight XM2 units and the four XMb copies in one 3 x 5 common-centroid array with dummies, each XM2 unit in its own well on its source; XM3 and XM4 side by side; the 8 Rb and 30 Rdac segments in one row of 42 with Rb symmetric about its centre and two dummies at each end; Cc and Cs over the resistors |
 | `pass_fb` | 5079 um2 | 8000 um2 | pass fingers in one row with the gate strapped at both ends; the four divider units as eight segments each, interleaved about the array's centre with a dummy at each end; Cff beside FB, its top plate on FB |
 | `sa_latch` | 1063 um2 | 2000 um2 | one half of the preamplifier, latch and output stage drawn once and placed again mirrored, clock on the axis, each output crossing on its own shielded track |
-| `supply_ok` | 7418 um2 | 12000 um2 | the 20 divider units as four segments each in one array with dummies at its ends; comparator pair A B B A |
-| `io_inv` | 10 um2 | 100 um2 | |
-| `io_buf` | 20 um2 | 100 um2 | |
+| `supply_ok` | 7652 um2 | 12000 um2 | the 20 divider units as four segments each in one array with dummies at its ends; both comparator pairs A B B A |
+| `io_inv` | 13 um2 | 100 um2 | |
+| `io_buf` | 24 um2 | 100 um2 | |
 
 The areas are `CELL.area_um2` of `signoff run signoff/core.toml`, where each budget is a row. The leaf cells add up to
-0.0389 mm2 as the macro uses them (26 `io_buf` and 7 `io_inv`), and with the routed controller's 2123 um2
-(`make flow`) to 0.0411 mm2. The cells are not yet placed and wired together as one macro.
+0.0393 mm2 as the macro uses them (26 `io_buf` and 7 `io_inv`), and with the routed controller's 2123 um2
+(`make flow`) to 0.0414 mm2. The cells are not yet placed and wired together as one macro.
 
-Extraction adds 12.1 fF at V1 (budget 30 fF), 18.1 fF at VG (budget 50 fF) and 7.5 fF at FB (budget 20 fF), summed
+Extraction adds 13.4 fF at V1 (budget 30 fF), 18.1 fF at VG (budget 50 fF) and 7.5 fF at FB (budget 20 fF), summed
 over the cells that each net touches in the pex netlists of `signoff run signoff/inulo.toml`. `make picture`
 redraws `doc/layout.png` from the GDS.
 
 ## Results
 
 Every bench runs at tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, high resistors and capacitors) and ff_hot (1.98 V,
-105 C, low ones); rows marked with a temperature run at -20 and 105 C at each corner. The Extracted column is
-`signoff run signoff/inulo.toml`, which simulates every analog cell from its extracted layout. The Schematic column
-is `signoff run signoff/inulo.toml -D layout=`, which simulates every cell from its schematic. It was last run
-before the pins `sat`, `code`, `load` and `code_in` were added and before the benches took a 100 ns step limit and
-held the clock while `rdy` is high; the rows added since were not run on the schematics. The extracted figures of
-the rows that both runs share came out the same before and after those changes. The worst value over all corners
-is given.
+105 C, low ones); rows marked with a temperature run at -20 and 105 C at each corner. The figures are from
+`signoff run signoff/inulo.toml`, which simulates every analog cell from its extracted layout, and the worst value
+over all corners is given. The all-schematic run (`-D layout=`) was not repeated for this design, so this table
+gives no schematic figures.
 
-| Row | Limit | Schematic | Extracted | Worst at (extracted) |
-|---|---|---|---|---|
-| Output error after calibration, tt | +-10 mV | -0.001 mV | -0.001 mV | tt |
-| Output error after calibration, every corner | +-10 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
-| Output error after calibration, 20 mismatch samples | +-10 mV | -1.44 to 1.65 mV | -1.63 to 1.35 mV | tt sample 15 |
-| Output error before trim (code 15), 20 mismatch samples | printed | -16.90 to 10.43 mV | -7.83 to 14.07 mV | |
-| Output error with the clock still running (project row) | +-10 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
-| Enable to calibrated regulation | 100 us | 55.9 us | 56.1 us | ss_cold |
-| EN to `rdy` (project row) | 100 us | 67.5 us | 67.5 us | ss_cold |
-| EN to `rdy` at 0.8 MHz (project row) | 100 us | 84.4 us | 84.4 us | ss_cold |
-| Output error after calibration at 0.8 MHz (project row) | +-10 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
-| Quiescent current after calibration, tt | 35 uA | 27.2 uA | 27.2 uA | tt |
-| Phase margin, 50 to 200 uA | 50 deg | 68.5 deg | 68.4 deg | ff_hot, 50 uA, 105 C |
-| Phase margin, stretch | 65 deg | 68.5 deg | 68.4 deg | ff_hot, 50 uA, 105 C |
-| Phase margin on the extracted core (`signoff/core.toml`) | 50 deg | | 68.4 deg | ff_hot, 50 uA, 105 C |
-| DC PSRR at 200 uA | 50 dB | 71.5 dB | 71.5 dB | ff_hot, 105 C |
-| PSRR at 100 kHz, stretch | 25 dB | 11.3 dB (missed) | 10.7 dB (missed) | ss_cold, -20 C |
-| Undershoot, 50 to 100 uA in 1 us | 150 mV | 5.2 mV | 5.4 mV | ss_cold, 105 C |
-| Dropout at 200 uA | 350 mV | 189 mV | 189 mV | ss_cold, -20 C |
-| Bias start-up | 20 us | 3.8 us | 3.9 us | ss_cold, -20 C |
-| V-to-I loop phase margin (project row) | 50 deg | 84.2 deg | 82.4 deg | ff_hot, 105 C |
-| Cc branch resistance at 10 MHz in the loop (project row) | 5 kOhm | 3.78 kOhm | 3.81 kOhm | ss_cold, 50 uA, -20 C |
-| `rdy` after VOUT settles (project row) | 0 us | 11.6 us | 11.4 us | ss_cold |
-| VOUT from EN until cal falls (project row) | 0.1 V | 2.8 mV | 2.3 mV | tt |
-| Pass device current while EN is low, VOUT at ground (project row) | 1 uA | 0.0092 uA | 0.0094 uA | ss_cold |
-| Pass device current during the search, VOUT at ground (project row) | 1 uA | 0.036 uA | 0.037 uA | ff_hot |
-| VOUT 20 us after a 5 us dip to 1.40 V, clock stopped, 50 and 200 uA (project row) | +-10 mV | 0 mV | 0 mV | every corner |
-| Code, `sat` and `rdy` after that dip against before it (project rows) | same | same | same | every corner |
-| Trim range at the input, each side (project row) | 16 mV | 16.2 mV | 16.2 mV | ff_hot, 105 C |
-| Non-monotonic steps of the trim over 32 codes (project row) | 0 | 0 | 0 | every corner |
-| Code found at -20 C run at 105 C, 20 samples (project row) | +-10 mV | -1.85 to 1.78 mV | -1.01 to 1.45 mV | tt sample 12 |
-| Code found at 105 C run at -20 C, 20 samples (project row) | +-10 mV | -1.64 to 2.56 mV | -2.72 to 1.09 mV | tt sample 6 |
-| VOUT while disabled at 200 uA (project row) | 0.1 V | 26 uV | 28 uV | ss_cold |
-| Second calibration's code against the first (project row) | 0 | 0 | 0 | every corner |
-| Output error after a 10 us, 100 us or 1 ms supply ramp with EN tied high (project row) | +-2.5 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
-| Output error after a search at the release level, then a step to the corner's supply (project row) | +-2.5 mV | -0.016 to 0.095 mV | -0.016 to 0.095 mV | ff_hot |
-| Offset latch decides 0.2 mV of either sign at VPM, both temperatures (project row) | 1 | 1 | 1 | every corner |
-| `sat` low after the search, 20 mismatch samples (project row) | 0 | not run | 0 | every sample |
-| Output error with 7 mV of either sign at the input (project row) | +-10 mV | not run | -0.485 to 0.687 mV | ff_hot, +7 mV |
-| `sat` with 7 mV of either sign at the input (project row) | low | not run | low | every corner |
-| End code, `sat` and `rdy` with 25 mV of either sign at the input (project rows) | 0 or 31, high, high | not run | 0 or 31, high, high | every corner |
-| Output error from a stored code (project row) | +-10 mV | not run | -0.016 to 0.095 mV | ff_hot |
-| Stored code's error against the search's (project row) | 0.5 mV | not run | 0 mV | every corner |
-| EN to regulation from a stored code (project row) | 30 us | not run | 9.9 us | ss_cold |
-| `rdy` after VOUT settles, from a stored code (project row) | 0 us | not run | 11.6 us | ss_cold |
-| Trim range at VOUT from codes 0 and 31, each side (project row) | 32 mV | not run | 32.4 mV | ff_hot |
-| Model phase margin against the transistors, 50 and 200 uA | 5 deg | fit fails | 2.0 deg | ff_hot, 200 uA |
-| Model DC loop gain against the transistors (project row) | 3 dB | fit fails | 0.03 dB | ff_hot, 200 uA |
-| Model DC PSRR against the transistors (project row) | 3 dB | fit fails | 0.19 dB | ss_cold, 50 uA |
-| Model trim step against the transistors (project row) | 5% | fit fails | 2.4% | ss_cold, 50 uA |
-| Model trim range at the input, each side (project row) | 16 mV | fit fails | 16.5 mV | ff_hot, 200 uA |
-| Controller bench failures and unknown outputs after reset | 0 | 0 | 0 | Icarus |
-| Controller routing violations (OpenROAD flow) | 0 | 0 | 0 | sky130hd |
-| Controller worst setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 99.4 and 0.199 ns | 99.4 and 0.199 ns | |
+| Row | Limit | Extracted | Worst at |
+|---|---|---|---|
+| Output error after calibration, tt | +-10 mV | -0.001 mV | tt |
+| Output error after calibration, every corner | +-10 mV | -0.016 to 0.092 mV | ff_hot |
+| Output error after calibration, 20 mismatch samples | +-10 mV | -1.93 to 1.63 mV | tt sample 15 |
+| Output error before trim (code 15), 20 mismatch samples | printed | -10.33 to 5.88 mV | |
+| Output error with the clock still running (project row) | +-10 mV | -0.016 to 0.092 mV | ff_hot |
+| Enable to calibrated regulation | 100 us | 56.1 us | ss_cold |
+| EN to `rdy` (project row) | 100 us | 67.5 us | ss_cold |
+| EN to `rdy` at 0.8 MHz (project row) | 100 us | 84.4 us | ss_cold |
+| Output error after calibration at 0.8 MHz (project row) | +-10 mV | -0.016 to 0.092 mV | ff_hot |
+| Quiescent current after calibration, tt | 35 uA | 26.4 uA | tt |
+| Quiescent current after calibration, every corner (project row) | 35 uA | 33.9 uA | ff_hot |
+| Phase margin, 50 to 200 uA | 50 deg | 68.7 deg | ff_hot, 50 uA, 105 C |
+| Phase margin, stretch | 65 deg | 68.7 deg | ff_hot, 50 uA, 105 C |
+| Phase margin on the extracted core (`signoff/core.toml`) | 50 deg | 68.8 deg | ff_hot, 50 uA, 105 C |
+| DC PSRR at 200 uA | 50 dB | 71.2 dB | ff_hot, 105 C |
+| PSRR at 100 kHz, stretch | 25 dB | 10.7 dB (missed) | ss_cold, -20 C |
+| Undershoot, 50 to 100 uA in 1 us | 150 mV | 5.4 mV | ss_cold, 105 C |
+| Dropout at 200 uA | 350 mV | 189 mV | ss_cold, -20 C |
+| Bias start-up | 20 us | 3.9 us | ss_cold, -20 C |
+| V-to-I loop phase margin (project row) | 50 deg | 82.4 deg | ff_hot, 105 C |
+| Cc branch resistance at 10 MHz in the loop (project row) | 5 kOhm | 3.82 kOhm | ss_cold, 50 uA, -20 C |
+| `rdy` after VOUT settles (project row) | 0 us | 11.4 us | ss_cold |
+| VOUT from EN until cal falls (project row) | 0.1 V | 0.019 mV | ss_cold |
+| Pass device current while EN is low, VOUT at ground (project row) | 1 uA | 0.0048 uA | ss_cold |
+| Pass device current during the search, VOUT at ground (project row) | 1 uA | 0.042 uA | ff_hot |
+| VOUT 20 us after a 5 us dip to 1.40 V, clock stopped, 50 and 200 uA (project row) | +-10 mV | 0 mV | every corner |
+| Code, `sat` and `rdy` after that dip against before it (project rows) | same | same | every corner |
+| VOUT 98 us after a 5 us dip to 1.40, 1.0, 0.5 or 0 V, clock running while `rdy` is low (project row) | +-10 mV | 0 mV | every corner |
+| `rdy` and code 98 us after that dip (project rows) | high, same | high, same | every corner |
+| Highest VOUT after that dip (project row) | 1.35 V | 1.65 V (missed) | ff_hot, 1.0 V |
+| `rdy` at the end of a 10 us ramp with VREF held at 0 V (project row) | low | low | every corner |
+| Current out of VOUT in that run (project row) | 1 uA | 0.000015 uA | ss_cold |
+| VOUT against twice VREF, VREF rising with 30 us from the ramp's end (project row) | +-2.5 mV | -0.02 to 0.09 mV | ff_hot |
+| VREF that the supply detector reports present, both temperatures (project row) | 0.3 to 0.55 V | 0.420 to 0.512 V | ff_hot, -20 C |
+| Trim range at the input, each side (project row) | 16 mV | 16.4 mV | ff_hot, 105 C |
+| Non-monotonic steps of the trim over 32 codes (project row) | 0 | 0 | every corner |
+| Code found at -20 C run at 105 C, 20 samples (project row) | +-10 mV | -2.89 to 1.55 mV | tt sample 7 |
+| Code found at 105 C run at -20 C, 20 samples (project row) | +-10 mV | -2.37 to 1.75 mV | tt sample 6 |
+| VOUT while disabled at 200 uA (project row) | 0.1 V | 27 uV | ss_cold |
+| Second calibration's code against the first (project row) | 0 | 0 | every corner |
+| Output error after a 10 us, 100 us or 1 ms supply ramp with EN tied high (project row) | +-2.5 mV | -0.016 to 0.092 mV | ff_hot |
+| Output error after a search at the release level, then a step to the corner's supply (project row) | +-2.5 mV | -0.016 to 0.092 mV | ff_hot |
+| Offset latch decides 0.2 mV of either sign at VPM, both temperatures (project row) | 1 | 1 | every corner |
+| `sat` low after the search, 20 mismatch samples (project row) | 0 | 0 | every sample |
+| Output error with 7 mV of either sign at the input (project row) | +-10 mV | -0.631 to 0.827 mV | ff_hot, +7 mV |
+| `sat` with 7 mV of either sign at the input (project row) | low | low | every corner |
+| End code, `sat` and `rdy` with 25 mV of either sign at the input (project rows) | 0 or 31, high, high | 0 or 31, high, high | every corner |
+| Output error from a stored code (project row) | +-10 mV | -0.016 to 0.092 mV | ff_hot |
+| Stored code's error against the search's (project row) | 0.5 mV | 0 mV | every corner |
+| EN to regulation from a stored code (project row) | 30 us | 9.9 us | ss_cold |
+| `rdy` after VOUT settles, from a stored code (project row) | 0 us | 11.6 us | ss_cold |
+| Trim range at VOUT from codes 0 and 31, each side (project row) | 32 mV | 32.7 mV | ff_hot |
+| Model phase margin against the transistors, 50 and 200 uA | 5 deg | 2.0 deg | ff_hot, 200 uA |
+| Model DC loop gain against the transistors (project row) | 3 dB | 0.03 dB | ff_hot, 200 uA |
+| Model DC PSRR against the transistors (project row) | 3 dB | 0.20 dB | ss_cold, 50 uA |
+| Model trim step against the transistors (project row) | 5% | 2.4% | ss_cold, 50 uA |
+| Model trim range at the input, each side (project row) | 16 mV | 16.7 mV | ff_hot, 200 uA |
+| Controller bench failures and unknown outputs after reset | 0 | 0 | Icarus |
+| Controller routing violations (OpenROAD flow) | 0 | 0 | sky130hd |
+| Controller worst setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 99.4 and 0.199 ns | |
 
 The error after a supply ramp is each corner's error after an enable, since the ramp ends on the same code. The
-model's parameters are fitted to the cells as sign-off simulates them, and on the all-schematic run the second
-stage's fit fails: the VG node's capacitance, without the extraction's wire load, comes out smaller than the
-feed-forward device's gate-drain capacitance fitted alone, so the model bench exits there and the Schematic column
-has no model figures. The core configuration's row is judged on the extracted netlists only. The datasheet,
-`doc/datasheet.md`, gives the typical and spread of every figure, the curves and the error budget.
+quiescent current is the analog macro's, with the controller co-simulated as RTL. The routed controller leaks
+1.27 uA more at the fast Liberty at 100 C (`make flow`), so at ff_hot the sum is 35.09 uA, just over 35 uA. The
+core configuration's row is judged on the extracted netlists only. The datasheet, `doc/datasheet.md`, gives the
+typical and spread of every figure, the curves and the error budget.
 
 ## Sign-off
 
@@ -222,7 +226,9 @@ this repository. Only a last line of SIGNOFF PASS is signed off. It runs two con
 | `signoff/inulo.toml` | models | every bench of the macro at every corner, with every analog cell extracted, against the limits locked in `signoff/inulo.limits.toml`, and the planted circuit and logic faults |
 | `signoff/core.toml` | analog | DRC in KLayout and Magic, LVS in netgen and the area of each drawn cell, the extracted phase margin at every corner, load and temperature, against `signoff/core.limits.toml`, and the planted layout faults |
 
-Both end SIGNOFF PASS, and `signoff/pending`, which CI prints, is empty. The planted faults are these:
+`signoff/core.toml` ends SIGNOFF PASS. `signoff/inulo.toml` ends SIGNOFF OPEN, because one project row, the highest
+VOUT after a supply dip (`dip_overshoot`), is missed and stands in `signoff/pending`, which CI prints with its
+reason. Every other row is met and every planted fault is caught. The planted faults are these:
 
 | Fault | What it plants | Caught by |
 |---|---|---|
@@ -244,10 +250,10 @@ On a fresh machine, from the repository root:
 | `make layout` | writes the ten drawn cells to `build/layout/CELL.gds` |
 | `make picture` | redraws `doc/layout.png` from them |
 | `make logic` | the controller's self-checking testbench in Icarus Verilog |
-| `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty (about 100 s) |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty, with its leakage (about 100 s) |
 | `make model-sweeps` | the Verilog-A model's line and load sweeps over all 32 codes at every corner, and their plots |
 | `make plots` | the datasheet's curves from the run folders of the last `signoff run signoff/inulo.toml` |
-| `make check` | the Python tests, then `signoff run` on both configurations, then the open items (the whole of `bash .ci/run` took 27.7 minutes on 8 cores in a fresh clone with an empty HOME) |
+| `make check` | the Python tests, then `signoff run` on both configurations, then the open items (CI_TIME_PLACEHOLDER) |
 
 `bash .ci/run` installs the packages first (`requirements.txt`, Debian's make and patch, and the klayout module when
 `$PYTHON_EXE` has none) and then runs `make check`.

@@ -421,3 +421,51 @@ about 60 mV of VSG, which is the regulator's supply rejection near 0.3 to 1 MHz 
 
 Row `dip_overshoot` stays in signoff/pending with these figures. A pull-down whose current is limited to a few times
 its rest value, so that the feed-forward pull-up wins as soon as the first stage turns, is the next step.
+
+## Quiescent current at ff_hot
+
+The specification bounds the quiescent current at the typical corner, where it was 27.2 uA, but at ff_hot, 1.98 V
+and 105 C it was 39.4 uA. Two parts made the difference. Each PMOS of the 26 `io_buf` and 7 `io_inv` cells leaked
+116 nA per um of width at L = 0.15 um, about 4.6 uA in all, and the first stage's current is PTAT by design, so that
+the trim step is a resistor ratio. The I/O cells' PMOS now have L = 0.25 um, which leaks about 13 pA per um and
+still drives 3.5 times what 0.35 um would at a 1.0 V dip, and their NMOS stay at 0.15 um, since they leak 0.1 nA
+per um. The first stage's bias branches carry half their current: the tail reference and the two cascode-bias
+feeds run at 0.5 and 0.25 uA. Halving the feeds alone moved the cascode biases by 130 to 218 mV, because their
+diodes are in strong inversion, and put the folding sinks in triode at ss_cold, so the diodes were lengthened to
+keep their current density (XMNC as two 0.42/13 um devices in series, past the longest model bin as one). XMPB is
+0.51 um rather than 0.5 um, which keeps the tail within about 1% of 6 uA at the three corners. The current at
+ff_hot is now 33.7 uA (`signoff sim signoff/inulo.toml main --corner tt,ss_cold,ff_hot --samples 0`), and a project
+row holds it at 35 uA at every corner.
+
+## A missing reference released the search
+
+The supply detector compares 8/20 of VDD with VREF, with a tail biased from VREF, so its release level is 2.5 x VREF.
+With VREF held at 0 V on a 10 us ramp with EN tied high it released at about 1.4 V, the search ran, and `rdy` rose
+with VOUT at 0 V (`ramp` bench at tt with `--at vref_final=0`, before the change: `ramp_rdy` 1, VOUT -1.2 V from
+its target). A second comparator in `supply_ok` now compares VREF with the divider's node at 5/20 of VDD (5/19 once
+the detector has released), with a tail copied from the first stage's bias line ib1, 0.07 to 0.14 uA, and its
+output joins `good` and `bias_ok` in a three-input NAND. The same run now ends with `rdy` low and no current out of
+VOUT. The next tap up, 6/19 of 1.98 V, is 0.625 V, above VREF, so the check can only tell a present reference from a
+missing or far-low one: the datasheet asks for VREF within 1% when the search starts.
+
+## The latch's tail copy at its real drain voltage
+
+The fourth review read XMAB, the copy of a stage-1 mirror finger that sets the latch preamplifier's tail, as
+carrying more than a finger because its drain sits near VDD while the fingers sit at 0.1 to 0.2 V. At the search's
+operating point the fingers sit at 0.41 to 0.52 V and XMAB carries 3 to 7% more than one, moving 1 to 4% from 1.62
+to 1.98 V, and the preamplifier's gain is 4.5 to 5.3 against the 3 it needs (scratch copy of the latch deck at each
+corner and both temperature ends, schematic). An l = 4 um copy halves the supply term but gives only 0.84 to 0.94
+of a finger. The size stays and the comments now give the measured currents.
+
+Three more changes inside the second stage were run on the schematic (a scratch copy of every cell through `signoff
+sim ... --schematic` at the three corners; the schematic reads 8 to 80 mV below the extracted cells here):
+
+| Attempt | What changed | Figure | Why it fell short |
+|---|---|---|---|
+| 4 | four w=1 l=2 lvt fingers from VDD in series with Mp7, gate on VPM, limiting it to about twice its rest current | ff_hot, 1.0 V: VOUT never starts; margin 45.5 / -73.7 deg | with FB far below VREF the diode side of the mirror carries nothing, VPM goes to VDD and the limit turns Mp7 off; the limit also costs 0.9 uA and 5.6 dB of DC PSRR |
+| 5 | 2 pF from VPM to ground, so that Mpf's VSG grows on a supply rise | 1.40 V dip 37 to 41 mV lower; ff_hot 1.0 V 1.503 V | inner-loop margin -71 deg at 50 uA |
+| 6 | 4 pF from V1 to VDD | 1.0 V dip 1.460 V at tt, 1.703 V at ff_hot | worse |
+
+At ff_hot the peak is reached before the supply's edge ends, set by how far V1 sits below VT during the edge. A
+tighter V1 clamp, or a pull-down limit biased from a line that stays up in dropout (the first stage's tail bias,
+through a new port), are the untried steps.

@@ -2,7 +2,7 @@
 
 This folder takes the calibration controller `rtl/inulo_ctrl.sv` through the kit's stock OpenROAD flow scripts on
 sky130hd to a routed block, then times that block itself. Run `make flow` from the repository's root. The script
-empties `build/flow/`, runs the flow from synthesis to the final routed database, times the result in three
+empties `build/flow/`, runs the flow from synthesis to the final routed database, times the result in four
 OpenROAD sessions and prints the figures. The sign-off bench `flow` runs the same command, so nothing from an
 earlier run is read. All products stay in `build/flow/`, with the flow's log in `build/flow/flow.log` and the
 timing sessions' logs in `build/flow/timing/`.
@@ -42,11 +42,14 @@ wires with the platform's OpenRCX rules, which have one nominal set and no RC co
 |---|---|---|
 | slow | sky130_fd_sc_hd__ss_100C_1v60 | setup and hold slack |
 | fast | sky130_fd_sc_hd__ff_n40C_1v95 | setup and hold slack |
-| typical | sky130_fd_sc_hd__tt_025C_1v80 | power |
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | power and leakage |
+| fast_hot | sky130_fd_sc_hd__ff_100C_1v95 | leakage beside the macro's fast, hot corner |
 
 The power is an estimate. Every input but the clock, `load` and `code_in` makes 0.1 transitions per clock period,
 `load` and `code_in` make none, and the timer propagates activity to the inner nets. After calibration the controller holds its code and only the clock
-toggles, so the figure is high for a part in regulation.
+toggles, so the figure is high for a part in regulation. With the clock stopped only the leakage is left:
+`leakage_typical_ua`, `leakage_fast_ua` and `leakage_fast_hot_ua` are the leakage column of the power report at the
+typical, fast (-40 C) and fast (100 C) Liberty, divided by that Liberty's supply.
 
 ## Results
 
