@@ -204,8 +204,8 @@ at 35 uA at every corner, and it is met, but with the controller's leakage the s
 | Pass device current, EN low / during the search, VOUT at ground | 0.0048 uA / 0.042 uA at most | `signoff run`, hold, extracted |
 | VOUT while disabled, 200 uA load | 27 uV at most | `signoff run`, enable, extracted |
 | Miller switch resistance in the loop at 10 MHz | 3.82 kOhm at most (ss_cold, 50 uA, -20 C) | `signoff run`, stab, extracted |
-| Line regulation over all 32 codes, 1.62 to 1.98 V | 0.27 mV/V at most (ff_hot) | `signoff run`, model bench, model |
-| Load regulation over all 32 codes, 50 to 200 uA | -0.32 mV/mA at most (ff_hot) | `signoff run`, model bench, model |
+| Line regulation over all 32 codes, 1.62 to 1.98 V | 0.28 mV/V at most (ff_hot) | `signoff run`, model bench, model |
+| Load regulation over all 32 codes, 50 to 200 uA | -0.33 mV/mA at most (ff_hot) | `signoff run`, model bench, model |
 | Model phase margin against the transistors | 1.5 to 2.0 deg lower | `signoff run`, model bench, model and extracted |
 | Controller, routed at 1 MHz (sky130hd) | 229 cells, 2123 um2, no routing violation, setup slack 99.4 ns, hold slack 0.199 ns at the slow and fast Liberty with a 5% derate; 5.16 uW at the typical Liberty while the clock runs, an estimate; leakage 0.0005 uA at the typical Liberty and 1.27 uA at the fast one at 100 C | `signoff run`, flow |
 
@@ -247,7 +247,7 @@ The loop gain, PSRR, trim transfer, enable and stored-code curves are written by
 Verilog-A model (`make model-sweeps`), whose parameters are fitted to block simulations of the extracted cells at
 each corner. At code 15 the model's load regulation agrees with the transistors' within 21% at every corner, and its line
 regulation at tt and ff_hot. At ss_cold the model reads the line regulation up to 1.8 times the transistors'
-(0.102 against 0.056 mV/V at 200 uA), because its supply terms are fitted as slopes at 1.62 V, so that curve is
+(0.103 against 0.057 mV/V at 200 uA), because its supply terms are fitted as slopes at 1.62 V, so that curve is
 pessimistic.
 
 ## Layout and area
