@@ -469,3 +469,17 @@ sim ... --schematic` at the three corners; the schematic reads 8 to 80 mV below 
 At ff_hot the peak is reached before the supply's edge ends, set by how far V1 sits below VT during the edge. A
 tighter V1 clamp, or a pull-down limit biased from a line that stays up in dropout (the first stage's tail bias,
 through a new port), are the untried steps.
+
+## The detector's output at a supply under 1 V
+
+With VREF lagging a 10 us ramp at ff_hot, the ramp deck read the search's release at VDD 0.96 V and VREF 0.4 mV: the
+supply detector's `ok` rose for a moment while its comparators were not yet biased, and fell again as the supply
+rose. The clock had not started, so the controller never saw it, and the search ran later at VREF 0.51 V. The deck
+now reads the release at the last rise of `ok`; the runs with VREF present gave the same figures either way
+(`signoff sim signoff/inulo.toml ramp`, every corner).
+
+## A testbench wait on a clock that its own edge stops
+
+The first version of the testbench's clock-request case waited for `rdy` with `@(posedge clk)` in a loop. `rdy` rises
+on a clock edge and stops the clock, so the loop read `rdy` before the edge's update, waited for a next edge that
+never came, and the run hung. Each edge is now read 1 ns after it, and the loop is bounded by a cycle count.
