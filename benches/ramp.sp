@@ -22,8 +22,8 @@ xcl vout 0 sky130_fd_pr__cap_mim_m3_1 w=387 l=387
 
 * supply from 0 V in tramp, EN tied to it, clock buffered on the same supply and held while rdy is high
 * The clock starts as the supply passes 1.3 V, below every corner's release level (1.48 V at the lowest). Until
-* its first edges the controller stays in reset, and its co-simulated model ignores the supply, so an earlier
-* clock would only cost time steps.
+* its first edges the controller stays in reset, and its co-simulated registers hold nothing that depends on the
+* supply, so an earlier clock would only cost time steps.
 * The supply is 0 V at the operating point, so the run starts from the unpowered state.
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ren vdd en 1k
