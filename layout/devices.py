@@ -200,22 +200,31 @@ def mim(d, x, y, w, l):
 
 
 def res_high_po(d, x, y, l, w=0.69):
-    """res_high_po segment, vertical, body l um between its heads; returns the met1 pads' centres."""
+    """res_high_po segment, vertical, body l um between its heads; returns the met1 pads' centres.
+
+    A wide segment gets more contact columns across each head, at a 0.36 um pitch.
+    """
     head = 2.0 + 2 * 0.08
     y1, y2 = y, y + head + l + head
+    cx = x + w / 2
     d.box("poly", x, y1, x + w, y2)
-    d.box("rpm", x + w / 2 - 0.635, y1 - 0.2, x + w / 2 + 0.635, y2 + 0.2)
+    rpm = max(0.635, w / 2 + 0.2)
+    d.box("rpm", cx - rpm, y1 - 0.2, cx + rpm, y2 + 0.2)
     d.box("psdm", x - 0.2, y1 - 0.2, x + w + 0.2, y2 + 0.2)
     d.box("npc", x - 0.095, y1 - 0.095, x + w + 0.095, y2 + 0.095)
     d.box("polyres", x, y1 + head, x + w, y2 - head)
+
+    # contact columns across each head
+    count = max(int(0.5 + (w - 0.33) / 0.36), 1)
+    xs = [cx + (index - (count - 1) / 2) * 0.36 for index in range(count)]
     pads = []
-    cx = x + w / 2
     for hy in (y1 + 0.08, y2 - 0.08 - 2.0):
-        d.box("licon", cx - 0.095, hy, cx + 0.095, hy + 2.0)
-        d.box("li", cx - 0.175, hy - 0.08, cx + 0.175, hy + 2.08)
-        for my in cut_positions(hy - 0.02, hy + 2.02, 0.17, 0.19):
-            d.box("mcon", cx - 0.085, my - 0.085, cx + 0.085, my + 0.085)
-        d.box("met1", cx - 0.145, hy - 0.08, cx + 0.145, hy + 2.08)
+        for sx in xs:
+            d.box("licon", sx - 0.095, hy, sx + 0.095, hy + 2.0)
+            for my in cut_positions(hy - 0.02, hy + 2.02, 0.17, 0.19):
+                d.box("mcon", sx - 0.085, my - 0.085, sx + 0.085, my + 0.085)
+        d.box("li", xs[0] - 0.175, hy - 0.08, xs[-1] + 0.175, hy + 2.08)
+        d.box("met1", xs[0] - 0.145, hy - 0.08, xs[-1] + 0.145, hy + 2.08)
         pads.append((cx, hy + 1.0))
     return pads
 

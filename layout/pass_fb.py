@@ -1,5 +1,5 @@
 # Pass device and divider layout
-from devices import Drawing, column, cut_positions, mos, rise, tap
+from devices import Drawing, column, mos, res_high_po, rise, tap
 
 # divider: four units of eight segments, mirrored about the centre
 UNITS = "abcd"
@@ -30,29 +30,6 @@ def unit_of(position):
 def chain(unit):
     positions = [p for p in range(1, 33) if unit_of(p) == unit]
     return positions if ASCENDING[unit] else positions[::-1]
-
-
-def segment(d, x, y, l, w):
-    """res_high_po segment, vertical, with the kit's contact rows across its heads; returns the pads' centres."""
-    y1, y2 = y, y + HEAD + l + HEAD
-    d.box("poly", x, y1, x + w, y2)
-    d.box("rpm", x - 0.2, y1 - 0.2, x + w + 0.2, y2 + 0.2)
-    d.box("psdm", x - 0.2, y1 - 0.2, x + w + 0.2, y2 + 0.2)
-    d.box("npc", x - 0.095, y1 - 0.095, x + w + 0.095, y2 + 0.095)
-    d.box("polyres", x, y1 + HEAD, x + w, y2 - HEAD)
-    cx = x + w / 2
-    rows = max(int(0.5 + (w - 0.33) / 0.36), 1)
-    xs = [cx + (index - (rows - 1) / 2) * 0.36 for index in range(rows)]
-    pads = []
-    for hy in (y1 + 0.08, y2 - 0.08 - 2.0):
-        for sx in xs:
-            d.box("licon", sx - 0.095, hy, sx + 0.095, hy + 2.0)
-            for my in cut_positions(hy - 0.02, hy + 2.02, 0.17, 0.19):
-                d.box("mcon", sx - 0.085, my - 0.085, sx + 0.085, my + 0.085)
-        d.box("li", xs[0] - 0.175, hy - 0.08, xs[-1] + 0.175, hy + 2.08)
-        d.box("met1", xs[0] - 0.145, hy - 0.08, xs[-1] + 0.145, hy + 2.08)
-        pads.append((cx, hy + 1.0))
-    return pads
 
 
 def pass_row(d, x, y, w, l, nf, up, down):
@@ -111,7 +88,7 @@ def draw(layout):
     # divider array: dummies at positions 0 and 33
     top = HEAD + SEGMENT_L + HEAD
     xs = [index * PITCH for index in range(34)]
-    pads = [segment(d, x, 0.0, SEGMENT_L, SEGMENT_W) for x in xs]
+    pads = [res_high_po(d, x, 0.0, SEGMENT_L, SEGMENT_W) for x in xs]
     centre = [x + SEGMENT_W / 2 for x in xs]
     rows_top = {unit: top + 0.6 + 0.6 * index for index, unit in enumerate(UNITS)}
     rows_bottom = {unit: -0.8 - 0.6 * index for index, unit in enumerate(UNITS)}
