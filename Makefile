@@ -6,8 +6,10 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/inulo.toml
 CORNER ?= tt
 BENCH ?= main
+LEF_CELL ?= inulo_core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl logic logic-report cells layout picture plots model model-sweeps flow test main bench signoff check clean
+.PHONY: all rtl logic logic-report cells layout lef picture plots model model-sweeps flow test main bench signoff check clean
 
 all: rtl
 
@@ -41,6 +43,10 @@ build/cells/trim_dac.spice: tools/gen_trim_dac.py
 # drawn cells in build/layout
 layout:
 	$(PYTHON_EXE) layout/draw.py build/layout
+
+# abstract of a drawn cell in build/layout, the core's by default: make lef LEF_CELL=sa_latch
+lef: layout
+	PYTHON_EXE=$(PYTHON_EXE) LEF_CELL=$(LEF_CELL) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl </dev/null
 
 # the README's picture of the four cells
 picture: layout

@@ -249,6 +249,7 @@ On a fresh machine, from the repository root:
 | `make bench BENCH=stab CORNER=ss_cold` | one bench at one corner while you design |
 | `make layout` | writes the ten drawn cells to `build/layout/CELL.gds` |
 | `make picture` | redraws `doc/layout.png` from them |
+| `make lef` | writes the core's abstract, `build/layout/inulo_core.lef`, with Magic; `LEF_CELL=sa_latch` writes a leaf's |
 | `make logic` | the controller's self-checking testbench in Icarus Verilog |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty, with its leakage (about 100 s) |
 | `make model-sweeps` | the Verilog-A model's line and load sweeps over all 32 codes at every corner, and their plots |
@@ -263,7 +264,7 @@ On a fresh machine, from the repository root:
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `trim_dac.spice` is written by `tools/gen_trim_dac.py` |
-| `layout/` | `devices.py`, the device functions; one klayout.db script per drawn cell; `draw.py`, which writes them; `render.py`, which draws the picture |
+| `layout/` | `devices.py`, the device functions; one klayout.db script per drawn cell; `draw.py`, which writes them; `render.py`, which draws the picture; `lef.tcl`, which has Magic write a cell's LEF |
 | `benches/` | ngspice decks, one figure family each; `loopgain.py`, which reads the stability sweeps; `offset.py`, which puts an offset source at the input pair's FB-side gates of the extracted first stage and runs `offset.sp` |
 | `rtl/` | the calibration controller, its co-simulation wrapper and its testbench |
 | `model/` | the small-signal model in Python (numpy, scipy, control), and the Verilog-A model (`*.va`) with its fitting bench |
