@@ -48,9 +48,9 @@ layout:
 lef: layout
 	PYTHON_EXE=$(PYTHON_EXE) LEF_CELL=$(LEF_CELL) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl </dev/null
 
-# the README's picture of the four cells
+# the README's picture of the placed core, from build/layout/inulo_core.gds
 picture: layout
-	$(PYTHON_EXE) layout/render.py build/layout doc/layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/inulo_core.gds doc/layout.png
 
 # the datasheet's curves in doc/ from a whole sign-off run; PLOT_ARGS=--per-bench reads signoff sim's runs
 plots:

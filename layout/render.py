@@ -1,56 +1,30 @@
 # Layout picture
-# Usage: $PYTHON_EXE layout/render.py build/layout doc/layout.png [cell ...]
-# Places the drawn cells in two rows in one view and writes a PNG with the kit's layer colours.
+# Usage: $PYTHON_EXE layout/render.py build/layout/inulo_core.gds doc/layout.png
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-from draw import DRAWN
-
-GAP = 10.0
-WIDTH = 1200
+WIDTHS = [1200, 1000, 800, 600]
+LIMIT = 300_000
 
 
 def main():
     source, target = sys.argv[1], sys.argv[2]
-    cells = sys.argv[3:] or DRAWN
+    if not os.path.exists(source):
+        raise SystemExit(f"render: there is no {source}, the placed core that make layout writes")
 
-    # read each drawn cell
+    # read the placed core
+    print(f"render: reading {source}")
     layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("drawn_cells")
-    parts = []
-    for name in cells:
-        path = os.path.join(source, f"{name}.gds")
-        if not os.path.exists(path):
-            raise SystemExit(f"render: there is no {path}")
-        part = db.Layout()
-        part.read(path)
-        cell = layout.create_cell(name)
-        cell.copy_tree(part.cell(name))
-        parts.append(cell)
+    layout.read(source)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise SystemExit(f"render: {source} has {len(tops)} top cells, not one")
+    top = tops[0]
 
-    # place them in two rows of about equal width, bottoms aligned in each row
-    half = sum(cell.dbbox().width() + GAP for cell in parts) / 2
-    rows, width = [[]], 0.0
-    for cell in parts:
-        if width >= half and len(rows) == 1:
-            rows.append([])
-            width = 0.0
-        rows[-1].append(cell)
-        width += cell.dbbox().width() + GAP
-    y = 0.0
-    for row in reversed(rows):
-        x = 0.0
-        for cell in row:
-            box = cell.dbbox()
-            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, y - box.bottom)))
-            x += box.width() + GAP
-        y += max(cell.dbbox().height() for cell in row) + GAP
-
-    # view with the kit's layer properties
+    # view with the kit's layer properties, every level of the hierarchy shown
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -61,11 +35,17 @@ def main():
     view.active_cellview().cell = top
     view.max_hier()
     view.zoom_fit()
-    box = top.dbbox()
-    height = int(WIDTH * box.height() / box.width()) + 40
-    view.save_image(target, WIDTH, height)
-    print(f"render: {target}, {WIDTH} x {height}")
 
+    # Write the picture, narrower until it fits in the limit, since hatching makes a dense core's PNG large.
+    box = top.dbbox()
+    for width in WIDTHS:
+        height = int(width * box.height() / box.width()) + 40
+        view.save_image(target, width, height)
+        size = os.path.getsize(target)
+        print(f"render: {target}, {top.name}, {width} x {height}, {size // 1000} kB")
+        if size <= LIMIT:
+            return
+    raise SystemExit(f"render: {target} is still over {LIMIT // 1000} kB at {WIDTHS[-1]} px wide")
 
 if __name__ == "__main__":
     main()

@@ -137,7 +137,7 @@ The areas are `CELL.area_um2` of `signoff run signoff/core.toml`, where each bud
 
 Extraction adds 13.4 fF at V1 (budget 30 fF), 18.1 fF at VG (budget 50 fF) and 7.5 fF at FB (budget 20 fF), summed
 over the cells that each net touches in the pex netlists of `signoff run signoff/inulo.toml`. `make picture`
-redraws `doc/layout.png` from the GDS.
+draws the placed core, `build/layout/inulo_core.gds`, into `doc/layout.png`, and fails while there is none.
 
 ## Results
 
@@ -248,7 +248,7 @@ On a fresh machine, from the repository root:
 | `make main` | the whole macro from EN rising through calibration to regulation, at tt, at 1 MHz and at 0.8 MHz (about 1.5 minutes on a fresh clone) |
 | `make bench BENCH=stab CORNER=ss_cold` | one bench at one corner while you design |
 | `make layout` | writes the ten drawn cells to `build/layout/CELL.gds` |
-| `make picture` | redraws `doc/layout.png` from them |
+| `make picture` | draws the placed core into `doc/layout.png` |
 | `make lef` | writes the core's abstract, `build/layout/inulo_core.lef`, with Magic; `LEF_CELL=sa_latch` writes a leaf's |
 | `make logic` | the controller's self-checking testbench in Icarus Verilog |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty, with its leakage (about 100 s) |
