@@ -4,12 +4,12 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
     "polyres": (66, 13),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 # cut: lower metal, upper metal, size, space, enclosure below, enclosure above (each: all sides, one pair)
 CUTS = {
@@ -17,10 +17,11 @@ CUTS = {
     "via": ("met1", "met2", 0.15, 0.17, (0.055, 0.085), (0.055, 0.085)),
     "via2": ("met2", "met3", 0.20, 0.20, (0.04, 0.085), (0.065, 0.065)),
     "via3": ("met3", "met4", 0.20, 0.20, (0.06, 0.09), (0.065, 0.065)),
+    "via4": ("met4", "met5", 0.80, 0.80, (0.19, 0.19), (0.31, 0.31)),
 }
-STACK = ["li", "met1", "met2", "met3", "met4"]
-CUT_OF = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
-WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUT_OF = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3", "met4": "via4"}
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
 
 # layers merged at the end, with the gap each one closes
 MERGED = {"nwell": 1.27, "nsdm": 0.38, "psdm": 0.38, "lvtn": 0.38, "npc": 0.27, "rpm": 0.84}
@@ -88,6 +89,8 @@ class Drawing:
                     half_y = max(half_y, 0.145)
                 if metal in ("met3", "met4"):
                     half_x, half_y = max(half_x, 0.25), max(half_y, 0.25)
+                if metal == "met5":
+                    half_x, half_y = max(half_x, 0.8), max(half_y, 0.8)
                 self.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)
 
     def finish(self):

@@ -8,7 +8,8 @@ import sys
 
 import klayout.db as db
 
-DRAWN = ["ea_stage1", "trim_dac", "ea_stage2", "miller_cap", "bias_ref", "pass_fb", "sa_latch", "supply_ok", "io_inv", "io_buf"]
+DRAWN = ["ea_stage1", "trim_dac", "ea_stage2", "miller_cap", "bias_ref", "pass_fb", "sa_latch", "supply_ok", "io_inv", "io_buf",
+         "inulo_core"]
 
 
 def main():
@@ -19,7 +20,13 @@ def main():
     for name in names:
         layout = db.Layout()
         layout.dbu = 0.001
-        drawing = importlib.import_module(name).draw(layout)
+        module = importlib.import_module(name)
+        # a parent reads its leaves as drawn above
+        for leaf in getattr(module, "LEAVES", []):
+            part = db.Layout()
+            part.read(os.path.join(target, f"{leaf}.gds"))
+            layout.create_cell(leaf).copy_tree(part.cell(leaf))
+        drawing = module.draw(layout)
         layout.write(os.path.join(target, f"{name}.gds"))
         print(f"{name}: {drawing.area():.0f} um2")
 
