@@ -79,7 +79,7 @@ main: rtl layout
 bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: rtl build/cells/trim_dac.spice layout
+signoff: rtl build/cells/trim_dac.spice layout lef
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
