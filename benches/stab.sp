@@ -2,14 +2,12 @@
 .param iload=100u
 .param vinj=0 iinj=0 vinjc=0 iinjc=0
 
-* core from its leaves, with probes at FB and in series with Cc
-xbias vdd 0 en vref ib1 iu ok vix vix bias_ref
-xdac vdd 0 d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b folda foldb iu cal calb trim_dac
-xs1 vdd 0 fby vref cal calb clamp clampb v1 vpm folda foldb ib1 ea_stage1
-xs2 vdd 0 v1 vpm vg cal ea_stage2
-xcc vdd 0 v1c vout vpm cal calb miller_cap
-xpf vdd 0 vg vout fbx calb pass_fb
-xlat vdd 0 v1 vpm strobe cal cmpa cmpab sa_latch
+* whole core, opened at FB's input gates and at Cc's series switches
+* The bench's script writes inulo_core_split, a flat copy of the core whose last four ports are both sides of
+* each opening. FB's divider side is the first stage's fbg, so the cal switches stay in the loop.
+.include $ROOT/cells/inulo_core.spice
+xcore vdd 0 vout vref en cal calb clamp clampb strobe d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b cmpa ok bias_ok
++ fbx fby v1 v1c inulo_core_split
 
 * main loop probe, x on the divider side
 vprobe fbx fby dc 0 ac {vinj}

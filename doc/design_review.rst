@@ -187,8 +187,9 @@ on the four drawn cells extracted, unless the row says otherwise.
      - The transistors' ``pm_deg`` is the lower of two probes (at FB and in series with Cc), and the binding loop
        changes with load. A single model module with FB, Cc and the load inside has nowhere for those probes.
      - locked row unmeetable
-     - Modules with the cells' own ports (``model/*.va``), run by the same ``stab`` deck and the same crossing
-       reader; parameters from port-level AC and DC runs of each block at the corner.
+     - Modules with the cells' own ports (``model/*.va``), run by the ``stab`` loops with the probes at the leaf
+       cells' ports (``stab_leaves.sp``) and the same crossing reader; parameters from port-level AC and DC runs
+       of each block at the corner.
      - ``model`` bench: main and inner margins of model and transistors at 50 and 200 uA, every corner; row
        ``model_pm_match``: the model reads 1.6 to 2.3 deg below the transistors.
    * - R13

@@ -62,7 +62,7 @@ def compile_modules(folder):
 
 def fit_blocks(folder, header, cells, settings):
     progress("operating point of the transistors")
-    op = blocks.operating_point(folder / "op", header, cells, ROOT / "benches" / "stab.sp", ROOT, settings)
+    op = blocks.operating_point(folder / "op", header, cells, ROOT / "benches" / "stab_leaves.sp", ROOT, settings)
     progress("port-level runs of the blocks")
     parameters = {
         "ea_stage1": blocks.first_stage(folder / "ea_stage1", header, cells, op, settings),
@@ -83,7 +83,7 @@ def run_deck(folder, name, deck, header, cells, settings, osdi=()):
 
 
 def margins(folder, name, header, cells, settings, osdi=()):
-    run_deck(folder, name, "stab.sp", header, cells, settings, osdi)
+    run_deck(folder, name, "stab_leaves.sp", header, cells, settings, osdi)
     found = {}
     for loop in ("main", "inner"):
         freqs, gains = blocks.loopgain.read_sweep(folder / name / f"{loop}.txt")

@@ -48,7 +48,7 @@ def test_read_columns_checks_width_and_values(tmp_path):
 
 
 def test_stability_deck_loses_its_title_end_and_control():
-    body = spice.deck_body(ROOT / "benches" / "stab.sp", ROOT)
+    body = spice.deck_body(ROOT / "benches" / "stab_leaves.sp", ROOT)
     circuit = spice.circuit_only(body)
     assert not body[0].startswith("* Loop stability")
     assert body[-1].strip().lower() == ".endc"

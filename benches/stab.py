@@ -1,0 +1,54 @@
+"""Stability bench on the whole core"""
+
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import corenet  # noqa: E402
+import loopgain  # noqa: E402
+from model import spice  # noqa: E402
+
+FIGURES = ["ccsw_r", "ccsw_kohm"]
+
+
+def progress(text):
+    print(f"stab bench: {text}", file=sys.stderr, flush=True)
+
+
+def main():
+    folder, header, cells = spice.run_inputs()
+    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, iload {os.environ.get('SIGNOFF_ILOAD', 'as in the deck')}")
+
+    # take the core from the netlist, or from the deck's schematic
+    body = corenet.inlined(spice.deck_body(ROOT / "benches" / "stab.sp", ROOT))
+    text, body, source = corenet.compose(pathlib.Path(cells).read_text(), body)
+    progress(f"{corenet.CORE} from the {source}")
+
+    # open the flat core at both probes
+    split = folder / "stab_cells.spice"
+    split.write_text(corenet.split_core(text))
+    progress(f"{corenet.FINGERS} input fingers and {corenet.SWITCHES} series switches moved")
+
+    # both loops, voltage and current injections
+    lines = [f".include {header}", f".include {split}"]
+    lines += corenet.without_parameters(body, corenet.header_parameters(pathlib.Path(header).read_text()))
+    log = spice.run(folder, "stab", lines)
+    if "unable to open" in log.lower():
+        raise spice.SpiceError("a file of the deck could not be opened, see stab.log")
+    for name, value in spice.figures(log, FIGURES).items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # margins from the sweeps
+    loopgain.main(folder)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError, OSError) as error:
+        print(f"stab bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -264,13 +264,13 @@ On a fresh machine, from the repository root:
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `trim_dac.spice` is written by `tools/gen_trim_dac.py` |
 | `layout/` | `devices.py`, the device functions; one klayout.db script per drawn cell; `draw.py`, which writes them; `render.py`, which draws the picture |
-| `benches/` | ngspice decks, one figure family each; `loopgain.py`, which reads the stability sweeps; `offset.py`, which puts an offset source at the input pair's FB-side gates of the extracted first stage and runs `offset.sp` |
+| `benches/` | ngspice decks, one figure family each; `corenet.py`, which flattens `inulo_core` into one subcircuit of devices, as its extraction is; `stab.py`, which opens that flat core at the first stage's FB-side input gates and at Cc's series switches, puts the probes of `stab.sp` there and runs it; `loopgain.py`, which reads the stability sweeps; `offset.py`, which puts an offset source at the FB-side input gates of the flat core and runs `offset.sp`; `stab_leaves.sp`, the same loops with the probes at the leaf cells' ports, for the model bench |
 | `rtl/` | the calibration controller, its co-simulation wrapper and its testbench |
 | `model/` | the small-signal model in Python (numpy, scipy, control), and the Verilog-A model (`*.va`) with its fitting bench |
 | `flow/` | the controller's OpenROAD flow script, its constraints and its report reader |
 | `tools/` | the trim DAC's netlist writer, the datasheet's plot script and its table reader |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `tests/cases/` | pytest cases for the model, the measurement scripts and the offset bench's rewrite |
+| `tests/cases/` | pytest cases for the model, the measurement scripts, the core's flattening and the stab and offset benches' rewrites |
 | `tests/faults/` | the planted faults, each a patch that sign-off applies to a copy |
 | `doc/design_review.rst` | findings of the design reviews and the test that covers each |
 | `doc/datasheet.md` | the datasheet, with its curves in `doc/*.png` |
