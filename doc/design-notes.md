@@ -483,3 +483,26 @@ now reads the release at the last rise of `ok`; the runs with VREF present gave 
 The first version of the testbench's clock-request case waited for `rdy` with `@(posedge clk)` in a loop. `rdy` rises
 on a clock edge and stops the clock, so the loop read `rdy` before the edge's update, waited for a next edge that
 never came, and the run hung. Each edge is now read 1 ns after it, and the loop is bounded by a cycle count.
+
+## Stability probes inside the flat core
+
+Once `inulo_core` is drawn, signoff extracts it as one flat subcircuit, so the `stab` bench can no longer put its
+probes between the leaf cells. It now flattens the core (`benches/corenet.py`, which gives the schematic the
+extraction's names) and opens it at the first stage's eight FB-side input gates and at the six series switches of
+Cc. The cal switches from FB to the gates stay in the main loop, now on the divider's side of the probe.
+
+The first runs read `ccsw_kohm` 2.19 kOhm at tt, 50 uA, -20 C against 2.06 kOhm with the probes at the leaves' ports.
+The extracted 3.1 fF between Cc's plate and V1 stayed on the amplifier's side and carried the probe's injection into
+the plate. That coupling now moves with the switches. At tt (`signoff sim ... stab --corner tt`, 50 to 200 uA, -20
+and 105 C):
+
+| Figure | Leaves extracted, probes at ports | Leaves extracted, probes in the core | Schematic, at ports | Schematic, in the core |
+|---|---|---|---|---|
+| `pm_deg` | 78.549 to 106.69 deg | 78.566 to 106.66 deg | 78.546 to 109.35 deg | 78.546 to 109.33 deg |
+| `pm_main_deg` | 78.549 to 118.38 deg | 78.566 to 118.41 deg | 78.546 to 118.83 deg | 78.546 to 118.83 deg |
+| `ugf_khz` | 696.05 to 840.95 | 696.32 to 841.40 | 720.72 to 878.63 | 720.72 to 878.62 |
+| `ccsw_kohm` | 1.744 to 2.115 | 1.786 to 2.093 | 1.916 to 2.064 | 1.927 to 2.050 |
+
+The margins agree within 0.03 deg. The switch resistance moves by -1 to +3% with the leaves extracted, because V1's
+own wiring capacitance to the rails is no longer counted in Cc's branch. At ss_cold the worst is 3.79 kOhm against
+3.82 kOhm before, and at ff_hot the worst margin is 68.75 deg against 68.73 deg.
