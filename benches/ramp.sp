@@ -46,7 +46,7 @@ xmon vddmon 0 vref vddmon okmon ibmon supply_ok
 .tran 20n {t_end} 0 100n
 
 .control
-save v(vout) v(vdd) v(vref) v(xdut.cal) v(rdy) v(xdut.xcore.xsupply.good) v(xdut.ok) i(vmon) i(vsense)
+save v(vout) v(vdd) v(vref) v(xdut.cal) v(rdy) v(xdut.ok) i(vmon) i(vsense)
 run
 let t_last = time[length(time)-1]
 let settled_from = t_last - 15e-6
@@ -75,19 +75,15 @@ echo "supply_ok_ua = $&supply_ok_ua"
 * comparators are biased, while the clock has not started.
 if cal_end < 0.9
   meas tran t_cal when v(xdut.cal)=0.9 fall=1
-  meas tran t_good when v(xdut.xcore.xsupply.good)=0.75 rise=last
-  meas tran vdd_good find v(vdd) at=t_good
   meas tran t_ok when v(xdut.ok)=0.75 rise=last
   meas tran vdd_ok find v(vdd) at=t_ok
   meas tran vref_ok find v(vref) at=t_ok
   meas tran vout_cal_max max v(vout) from=0 to=t_cal
   let ramp_t_cal_us = t_cal*1e6
-  let supply_ok_release_v = vdd_good
   let search_release_v = vdd_ok
   let search_release_vref_v = vref_ok
   let ramp_vout_cal_max_v = vout_cal_max
   echo "ramp_t_cal_us = $&ramp_t_cal_us"
-  echo "supply_ok_release_v = $&supply_ok_release_v"
   echo "search_release_v = $&search_release_v"
   echo "search_release_vref_v = $&search_release_vref_v"
   echo "ramp_vout_cal_max_v = $&ramp_vout_cal_max_v"
