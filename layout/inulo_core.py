@@ -236,13 +236,13 @@ def signals(d, at):
     d.via(X_EN, 155.28, "met2", "met4")
     path(d, "met4", [(X_EN, 155.28), (X_EN, H_EN)])
     d.via(X_EN, H_EN, "met3", "met4")
-    path(d, "met3", [(X_EN, H_EN), (X_EN, 0.0)])
+    path(d, "met3", [(X_EN, H_EN), (X_EN, 0.15)])
     d.label("met3", "en", X_EN, EDGE)
     path(d, "met4", [(X_IB1, ib1_y), (X_IB1, H_IB1)])
     d.via(X_IB1, H_IB1, "met2", "met4")
 
     # VREF: left edge, first stage, bias_ref and the supply detector
-    path(d, "met2", [(0.0, H_VREF), (X_GAP_VREF, H_VREF)])
+    path(d, "met2", [(0.07, H_VREF), (X_GAP_VREF, H_VREF)])
     d.label("met2", "vref", EDGE, H_VREF)
     x, y = at("ea_stage1", "ref")
     path(d, "met2", [(x, y), (X_REF, y), (X_REF, H_VREF)])
@@ -275,7 +275,7 @@ def signals(d, at):
     for name, column in (("ok", X_OK_DOWN), ("bias_ok", X_BIAS_OK_DOWN)):
         x, y = at("supply_ok", name)
         d.via(column, y, "met2", "met4")
-        path(d, "met4", [(column, y), (column, 0.0)])
+        path(d, "met4", [(column, y), (column, 0.15)])
         d.label("met4", name, column, EDGE)
 
     # folding nodes to the DAC, as a pair
@@ -343,7 +343,7 @@ def signals(d, at):
         x, y = at("ea_stage1", name)
         path(d, "met2", [(x, y), (column, y)], 0.32)
         d.via(column, y, "met2", "met3")
-        path(d, "met3", [(column, y), (column, 0.0)])
+        path(d, "met3", [(column, y), (column, 0.15)])
         d.label("met3", name, column, EDGE)
 
     # strobe in and decision out of the latch
@@ -352,12 +352,12 @@ def signals(d, at):
     d.via(*clk, "met3", "met4")
     path(d, "met4", [clk, (X_STROBE, clk[1])])
     d.via(X_STROBE, clk[1], "met3", "met4")
-    path(d, "met3", [(X_STROBE, clk[1]), (X_STROBE, 0.0)])
+    path(d, "met3", [(X_STROBE, clk[1]), (X_STROBE, 0.15)])
     d.label("met3", "strobe", X_STROBE, EDGE)
     x, y = at("sa_latch", "q")
     q = (x, Y_CMPA)
     d.via(*q, "met3", "met4")
     path(d, "met4", [q, (X_CMPA, Y_CMPA)])
     d.via(X_CMPA, Y_CMPA, "met3", "met4")
-    path(d, "met3", [(X_CMPA, Y_CMPA), (X_CMPA, 0.0)])
+    path(d, "met3", [(X_CMPA, Y_CMPA), (X_CMPA, 0.15)])
     d.label("met3", "cmpa", X_CMPA, EDGE)

@@ -108,18 +108,26 @@ every mode keeps `code`, `sat` and `rdy` through a supply dip that the logic sur
 
 ## Layout
 
-Every analog leaf cell is drawn by a short klayout.db script, `layout/CELL.py`, on the device functions of
+Every analog cell is drawn by a short klayout.db script, `layout/CELL.py`, on the device functions of
 `layout/devices.py` (MOS fingers, taps, MIM and res_high_po units, via stacks); `layout/draw.py` writes each as its
-own top cell in `build/layout/CELL.gds`. Each cell ties its wells and substrate inside and labels its ports on metal.
-All ten pass DRC in KLayout and Magic and match in LVS, and every bench simulates them from their extracted netlists.
+own top cell in `build/layout/CELL.gds`. Each leaf ties its wells and substrate inside and labels its ports on metal.
+`layout/inulo_core.py` then places the eight analog leaves as instances of their GDS and wires them on the track
+plan written at the top of the script, so `build/layout/inulo_core.gds` is the analog core as one cell with its
+origin at its lower-left corner. `make lef` has Magic write its abstract, `build/layout/inulo_core.lef`.
 
-![The drawn cells](doc/layout.png)
+![The analog core as placed](doc/layout.png)
 
-Top row, left to right, `ea_stage1`, `trim_dac`, `ea_stage2` and `miller_cap`; bottom row `bias_ref`, `pass_fb`,
-`sa_latch`, `supply_ok`, `io_inv` and `io_buf`:
+The bottom row holds `ea_stage1` (mirrored, its pins facing east), `sa_latch` (turned round, its inputs facing the
+V1 and VPM runs above it) and `trim_dac`. Above it, `pass_fb` sits under `bias_ref` on the left, `ea_stage2`
+(turned, its pins facing west) under `miller_cap` in the middle, and `supply_ok` on the right. VSS runs on metal 4
+and VDD on metal 5, down the left edge and along the bottom, and a metal 1 VSS strap runs above the bottom row.
+FB, V1 and VPM run on metal 4 and cross the logic lines only at right angles. V1 and VPM keep 2.8 um between them
+over the latch and 5.2 um beside the second stage, where a VSS line runs between them. VG runs on metal 3, and
+the folding nodes run as a pair of equal length on metals 3 and 4.
 
 | Cell | Area | Budget | Matching |
 |---|---|---|---|
+| `inulo_core` | 53134 um2 | 55000 um2 | the eight leaves below, placed and wired |
 | `ea_stage1` | 1091 um2 | 4000 um2 | input pair ABBA with dummies at both ends, folding sinks, PMOS mirror and cascodes interdigitated |
 | `trim_dac` | 3577 um2 | 4000 um2 | one 7 x 7 array of equal units in a ring of dummies, each bit symmetric about the centre, reference-diode units spread through it, half unit at the centre, folding wires of equal length |
 | `ea_stage2` | 4544 um2 | 5000 um2 | NMOS mirror diode among its four outputs with Mp7 beside it, Mpf pair interdigitated, Rdmp of 8 res_high_po segments, Cdmp MIM |
@@ -131,13 +139,37 @@ Top row, left to right, `ea_stage1`, `trim_dac`, `ea_stage2` and `miller_cap`; b
 | `io_inv` | 13 um2 | 100 um2 | |
 | `io_buf` | 24 um2 | 100 um2 | |
 
-The areas are `CELL.area_um2` of `signoff run signoff/core.toml`, where each budget is a row. The leaf cells add up to
-0.0393 mm2 as the macro uses them (26 `io_buf` and 7 `io_inv`), and with the routed controller's 2123 um2
-(`make flow`) to 0.0414 mm2. The cells are not yet placed and wired together as one macro.
+The areas are `CELL.area_um2` of `signoff run signoff/core.toml`, where each budget is a row. With the controller's
+logic cells (26 `io_buf`, 7 `io_inv`) and the routed controller's 2123 um2 (`make flow`) beside it, the macro needs
+0.0560 mm2. The controller is not yet placed beside the core as one macro cell.
 
-Extraction adds 13.4 fF at V1 (budget 30 fF), 18.1 fF at VG (budget 50 fF) and 7.5 fF at FB (budget 20 fF), summed
-over the cells that each net touches in the pex netlists of `signoff run signoff/inulo.toml`. `make picture`
-draws the placed core, `build/layout/inulo_core.gds`, into `doc/layout.png`, and fails while there is none.
+The core's pins, all labelled on metal at its edges (x from the left edge, y from the bottom edge, in um):
+
+| Pin | Edge | Metal | Position |
+|---|---|---|---|
+| `vss` | left | metal 4 | the whole edge, x 0.3 to 3.3 |
+| `vdd` | left | metal 5 | the whole edge, x 0.3 to 3.3 |
+| `vout` | left | metal 3 | y 65.9 to 67.3 |
+| `vref` | left | metal 2 | y 41.6 |
+| `clamp`, `clampb` | bottom | metal 3 | x 53.0, 53.7 |
+| `en`, `strobe`, `cmpa` | bottom | metal 3 | x 92.9, 93.7, 94.5 |
+| `d1`, `d1b`, `d4`, `d4b`, `d2`, `d2b`, `d3`, `d3b`, `d0`, `d0b`, `cal`, `calb` | bottom | metal 2 | x 146.3 to 165.0, in this order |
+| `bias_ok`, `ok` | bottom | metal 4 | x 178.0, 179.0 |
+
+Extraction of the whole core, top-level wires included, puts the wiring capacitances below on the loop's nodes. They
+are read from `build/signoff/core/netlists/inulo_core.spice` of `signoff run signoff/core.toml` with
+`python3 tools/net_caps.py build/signoff/core/netlists/inulo_core.spice fb xs1_fbg v1 vg`, which sums every
+capacitor on a net, coupling to other nets included:
+
+| Net | Extracted | Budget |
+|---|---|---|
+| FB, divider side (`fb`) | 13.2 fF | 20 fF |
+| FB, input gates behind the cal switches (`xs1_fbg`) | 11.8 fF | |
+| V1 | 31.5 fF (missed) | 30 fF |
+| VG | 28.8 fF | 50 fF |
+
+V1 misses its budget by 1.5 fF. The design notes give the four layouts that were tried ("V1 wiring in the placed
+core"), and the figure stays in `signoff/pending`. `make picture` draws the placed core into `doc/layout.png`.
 
 ## Results
 

@@ -252,10 +252,15 @@ pessimistic.
 
 ## Layout and area
 
-![Drawn cells](layout.png)
+![The analog core as placed](layout.png)
+
+The analog core is one drawn cell, `inulo_core`, of 227 x 234 um, origin at its lower-left corner. Its LEF abstract
+(`make lef`) has every port as a pin on metal. Supplies, VOUT and VREF are on the left edge and the logic pins on the
+bottom edge. The pin table is in the README.
 
 | Cell | Area | View |
 |---|---|---|
+| `inulo_core`, the eight analog leaves placed and wired | 53134 um2 | drawn |
 | `ea_stage1` | 1091 um2 | drawn |
 | `trim_dac` | 3577 um2 | drawn |
 | `ea_stage2` | 4544 um2 | drawn |
@@ -266,11 +271,12 @@ pessimistic.
 | `supply_ok` | 7652 um2 | drawn |
 | `io_inv`, `io_buf` | 13 and 24 um2, 7 and 26 used | drawn |
 | controller (`inulo_ctrl`) | 2123 um2 | routed by `make flow` |
-| all of them, as the macro uses them | 0.0414 mm2 | |
+| core, logic cells and controller | 0.0560 mm2 | |
 
-The areas are from `signoff run signoff/core.toml` and the flow's report. The total adds up the cells' own boxes:
-they are not yet placed and wired together as one macro, so the macro's floorplan area will be larger. After
-extraction V1 carries 13.4 fF, VG 18.1 fF and FB 7.5 fF of wiring.
+The areas are from `signoff run signoff/core.toml` and the flow's report. Every bench that includes the core
+simulates the flat extraction of `inulo_core`, top-level wires included. In that extraction FB carries 13.2 fF of
+wiring on the divider side and 11.8 fF at the input gates behind the cal switches, V1 carries 31.5 fF and VG
+28.8 fF (`tools/net_caps.py` on the netlist of that run). V1 is 1.5 fF over its budget of 30 fF.
 
 ## What is not checked
 
@@ -287,8 +293,8 @@ extraction V1 carries 13.4 fF, VG 18.1 fF and FB 7.5 fF of wiring.
   depths above rest on that.
 - The overshoot on the supply's return from a dip, which exceeds 1.35 V at four of the twelve points run (row
   `dip_overshoot`, open).
-- The macro's top level. The cells are drawn and extracted one by one; the wiring between them and the macro's
-  floorplan are not drawn, so their wire load is not in the figures.
+- The macro's top level. The analog core is drawn and extracted whole, but the controller and its logic cells are
+  not yet placed beside it as one cell, so the wires between the controller and the core are not in the figures.
 - The clock's upper end. The search and `rdy` at 1.2 MHz were run once outside sign-off, at ss_cold with every
   cell extracted (`signoff sim signoff/inulo.toml main --corner ss_cold --at fclk=1.2meg`): error -0.016 mV, `rdy`
   57.1 us after EN and 8.7 us after VOUT settled. No row holds it.

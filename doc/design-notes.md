@@ -506,3 +506,27 @@ and 105 C):
 The margins agree within 0.03 deg. The switch resistance moves by -1 to +3% with the leaves extracted, because V1's
 own wiring capacitance to the rails is no longer counted in Cc's branch. At ss_cold the worst is 3.79 kOhm against
 3.82 kOhm before, and at ff_hot the worst margin is 68.75 deg against 68.73 deg.
+
+## V1 wiring in the placed core
+
+The budget for V1 is 30 fF of wiring in the flat extraction of the core, top-level wires included. The figures below
+are `tools/net_caps.py` on `build/signoff/core/netlists/inulo_core.spice` after `signoff run signoff/core.toml
+--only drc,lvs,pex`, each layout DRC and LVS clean.
+
+| Layout | V1 | Why it fell short |
+|---|---|---|
+| V1 and VPM side by side at 0.8 um pitch from the first stage to the latch and up beside the second stage | 40.4 fF | 17.3 fF of coupling between V1 and VPM, and a branch of 42 um down to the latch's inputs at its bottom edge |
+| latch turned round so its inputs face the runs above it, V1 and VPM 2.8 um apart over the latch and 4.3 um beside the second stage | 33.5 fF | the latch's cal line ran on metal 4 beside V1 for 25 um (3.0 fF) |
+| cal to the latch brought down from the row above the bottom cells on metal 3, crossing V1 at right angles; the latch's VDD taken down to the bottom strap rather than along V1 | 31.8 fF | 8.6 fF to the substrate over the 154 um run, the shortest Manhattan route from the first stage's pins to the Miller capacitor's, and 8.4 fF to VPM, half of it inside the leaves |
+| VPM moved 5.2 um from V1 beside the second stage, a VSS line between them | 31.5 fF | the substrate share stays with the length |
+
+The run's length is set by the floorplan: the first stage sits in the bottom row and the Miller capacitor's pins are
+110 um above it. A floorplan with the first stage and the latch in the row beside the second stage would cut the run
+to about 100 um, at the cost of a longer FB, which has 6.8 fF of its own budget left.
+
+## The supply detector's release level in the ramp deck
+
+The ramp deck measured the supply detector's inner `good` node through `v(xdut.xcore.xsupply.good)`. With the core
+listed with its layout the benches simulate its flat extraction, where that node is `xsupply_good` and the
+hierarchical name does not exist, so the measure failed. The figure (`supply_ok_release_v`) was printed only, with
+no row on it, so it was dropped; the search's release level (`search_release_v`, read at the core's `ok` pin) stays.
