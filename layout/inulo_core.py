@@ -7,7 +7,7 @@ LEAVES = ["ea_stage1", "sa_latch", "trim_dac", "pass_fb", "bias_ref", "ea_stage2
 
 # lower-left corner of each leaf and its orientation
 PLACES = {
-    "ea_stage1": (0.0, 6.0, db.DTrans.M90),
+    "ea_stage1": (0.0, 14.0, db.DTrans.M90),
     "sa_latch": (59.0, 6.0, db.DTrans.R180),
     "trim_dac": (103.0, 6.0, db.DTrans.R0),
     "pass_fb": (4.5, 48.0, db.DTrans.R0),
@@ -28,10 +28,9 @@ H_VSS = (39.4, 40.6)
 H_VREF, H_IB1, H_IU, H_BIAS_OK, H_OK, H_EN = 41.6, 42.3, 43.0, 43.7, 44.4, 45.1
 H_CALB, H_CAL = 45.8, 46.5
 H_FB = 46.6
-Y_VPM_HIGH, Y_V1_HIGH = 34.5, 37.3
+Y_VPM_HIGH, Y_V1_HIGH = 32.2, 36.8
 Y_CMPA, Y_STROBE = 12.1, 16.7
-Y_FOLDB, Y_FOLDA = 26.3, 27.1
-X_FOLD_DOWN, X_FOLD_UP = 39.5, 58.5
+Y_FOLDA, Y_FOLDB = 10.37, 11.1
 Y_VDD = (73.6, 76.0)
 Y_VG = 95.2
 Y_VOUT = (65.9, 67.3)
@@ -40,7 +39,7 @@ X_CLAMP, X_CLAMPB, X_CAL, X_CALB, X_REF = 53.0, 53.7, 55.6, 56.6, 57.6
 X_STROBE, X_CMPA, X_CAL_UP, X_CALB_UP = 93.7, 94.5, 95.3, 96.1
 Y_CAL_SWITCH = 47.0
 X_IU, X_VREF, X_BIAS_OK, X_EN, X_IB1 = 90.5, 91.3, 92.1, 92.9, 93.7
-X_VOUT = (97.5, 98.9)
+X_VOUT = (97.5, 98.3)
 X_V1_UP, X_VPM_UP = 101.4, 106.6
 X_VSS_UP = 104.2
 X_GAP_IB1, X_GAP_VREF = 174.1, 174.9
@@ -94,11 +93,11 @@ def draw(layout):
     d.box("met5", STRIP[0], Y_VDD[0], 178.6, Y_VDD[1])
 
     # ea_stage1 supplies
-    x, y = at("ea_stage1", "vss")
-    d.box("met1", 45.99, B_STACK - 1.3, 46.4, 6.5)
+    bottom = PLACES["ea_stage1"][1] + 0.5
+    d.box("met1", 45.99, B_STACK - 1.3, 46.4, bottom)
     d.via(46.2, B_STACK - 1.0, "met1", "met4")
     d.box("met4", 45.95, B_VSS[1] - 0.1, 46.45, B_STACK - 0.8)
-    d.box("met1", 19.87, B_STACK, 20.13, 6.5)
+    d.box("met1", 19.87, B_STACK, 20.13, bottom)
     d.via(20.0, B_STACK, "met1", "met5")
 
     # sa_latch supplies
@@ -168,8 +167,8 @@ def signals(d, at):
     x, y = at("ea_stage1", "vpm")
     path(d, "met2", [(x, y), (X_VPM, y)], 0.32)
     d.via(X_VPM, y, "met2", "met4")
-    path(d, "met4", [(X_V1, 22.96), (X_V1, Y_V1_HIGH), (X_V1_UP, Y_V1_HIGH), (X_V1_UP, 113.3)])
-    path(d, "met4", [(X_VPM, 23.46), (X_VPM, Y_VPM_HIGH), (X_VPM_UP, Y_VPM_HIGH), (X_VPM_UP, 114.05)])
+    path(d, "met4", [(X_V1, at("ea_stage1", "v1")[1]), (X_V1, Y_V1_HIGH), (X_V1_UP, Y_V1_HIGH), (X_V1_UP, 113.3)])
+    path(d, "met4", [(X_VPM, at("ea_stage1", "vpm")[1]), (X_VPM, Y_VPM_HIGH), (X_VPM_UP, Y_VPM_HIGH), (X_VPM_UP, 114.05)])
 
     # latch inputs, turned to face the pair of runs above it
     x, y = at("sa_latch", "inp")
@@ -200,7 +199,7 @@ def signals(d, at):
     # VOUT: capacitor plate of Cff out to the edge, across to the Miller capacitor's top plate
     d.box("met3", 0.0, Y_VOUT[0], 21.0, Y_VOUT[1])
     d.box("met3", 20.0, Y_VOUT[0], X_VOUT[1], Y_VOUT[1])
-    d.via(X_VOUT[0] + 0.7, sum(Y_VOUT) / 2, "met3", "met4")
+    d.via(sum(X_VOUT) / 2, sum(Y_VOUT) / 2, "met3", "met4")
     d.box("met4", X_VOUT[0], Y_VOUT[0], X_VOUT[1], 186.5)
     d.box("met4", X_VOUT[0], 183.7, 101.0, 186.5)
     d.label("met3", "vout", EDGE, sum(Y_VOUT) / 2)
@@ -279,18 +278,11 @@ def signals(d, at):
         d.label("met4", name, column, EDGE)
 
     # folding nodes to the DAC, as a pair
-    for name, row, end_x in (("folda", Y_FOLDA, 146.2), ("foldb", Y_FOLDB, 145.2)):
-        x, y = at("ea_stage1", name)
-        start = (36.67, 19.0) if name == "folda" else (37.4, 18.3)
-        d.via(start[0], start[1], "met3", "met4")
-        path(d, "met4", [start, (start[0], row), (X_FOLD_DOWN, row)])
-        d.via(X_FOLD_DOWN, row, "met3", "met4")
-        path(d, "met3", [(X_FOLD_DOWN, row), (X_FOLD_UP, row)])
-        d.via(X_FOLD_UP, row, "met3", "met4")
-        x, y = at("trim_dac", name)
-        dac_y = 10.37 if name == "folda" else 9.57
-        path(d, "met4", [(X_FOLD_UP, row), (end_x, row), (end_x, dac_y)])
-        d.via(end_x, dac_y, "met3", "met4")
+    for name, row, start, end in (("folda", Y_FOLDA, (36.67, 27.0), (145.0, 10.37)),
+                                  ("foldb", Y_FOLDB, (37.4, 26.3), (146.3, 9.57))):
+        d.via(*start, "met3", "met4")
+        d.via(*end, "met3", "met4")
+        path(d, "met4", [start, (start[0], row), (end[0], row), end])
 
     # code lines and cal straight down to the edge
     for name in ("d0", "d1", "d2", "d3", "d4", "d0b", "d1b", "d2b", "d3b", "d4b", "cal", "calb"):

@@ -121,9 +121,9 @@ The bottom row holds `ea_stage1` (mirrored, its pins facing east), `sa_latch` (t
 V1 and VPM runs above it) and `trim_dac`. Above it, `pass_fb` sits under `bias_ref` on the left, `ea_stage2`
 (turned, its pins facing west) under `miller_cap` in the middle, and `supply_ok` on the right. VSS runs on metal 4
 and VDD on metal 5, down the left edge and along the bottom, and a metal 1 VSS strap runs above the bottom row.
-FB, V1 and VPM run on metal 4 and cross the logic lines only at right angles. V1 and VPM keep 2.8 um between them
+FB, V1 and VPM run on metal 4 and cross the logic lines only at right angles. V1 and VPM keep 4.6 um between them
 over the latch and 5.2 um beside the second stage, where a VSS line runs between them. VG runs on metal 3, and
-the folding nodes run as a pair of equal length on metals 3 and 4.
+the folding nodes run as a pair on metal 4 under the first stage and the latch to the DAC.
 
 | Cell | Area | Budget | Matching |
 |---|---|---|---|
@@ -163,13 +163,13 @@ capacitor on a net, coupling to other nets included:
 
 | Net | Extracted | Budget |
 |---|---|---|
-| FB, divider side (`fb`) | 13.2 fF | 20 fF |
-| FB, input gates behind the cal switches (`xs1_fbg`) | 11.8 fF | |
-| V1 | 31.5 fF (missed) | 30 fF |
-| VG | 28.8 fF | 50 fF |
+| FB, divider side (`fb`) | 12.3 fF | 20 fF |
+| FB, input gates behind the cal switches (`xs1_fbg`) | 11.6 fF | |
+| V1 | 29.8 fF | 30 fF |
+| VG | 28.7 fF | 50 fF |
 
-V1 misses its budget by 1.5 fF. The design notes give the four layouts that were tried ("V1 wiring in the placed
-core"), and the figure stays in `signoff/pending`. `make picture` draws the placed core into `doc/layout.png`.
+V1 has 0.2 fF of its budget left, so a change to the core's floorplan or to the runs of V1 needs this figure read
+again. `make picture` draws the placed core into `doc/layout.png`.
 
 ## Results
 

@@ -511,7 +511,7 @@ own wiring capacitance to the rails is no longer counted in Cc's branch. At ss_c
 
 The budget for V1 is 30 fF of wiring in the flat extraction of the core, top-level wires included. The figures below
 are `tools/net_caps.py` on `build/signoff/core/netlists/inulo_core.spice` after `signoff run signoff/core.toml
---only drc,lvs,pex`, each layout DRC and LVS clean.
+--only drc,lvs,pex`, each layout DRC and LVS clean. The first four missed the budget.
 
 | Layout | V1 | Why it fell short |
 |---|---|---|
@@ -519,10 +519,13 @@ are `tools/net_caps.py` on `build/signoff/core/netlists/inulo_core.spice` after 
 | latch turned round so its inputs face the runs above it, V1 and VPM 2.8 um apart over the latch and 4.3 um beside the second stage | 33.5 fF | the latch's cal line ran on metal 4 beside V1 for 25 um (3.0 fF) |
 | cal to the latch brought down from the row above the bottom cells on metal 3, crossing V1 at right angles; the latch's VDD taken down to the bottom strap rather than along V1 | 31.8 fF | 8.6 fF to the substrate over the 154 um run, the shortest Manhattan route from the first stage's pins to the Miller capacitor's, and 8.4 fF to VPM, half of it inside the leaves |
 | VPM moved 5.2 um from V1 beside the second stage, a VSS line between them | 31.5 fF | the substrate share stays with the length |
+| first stage raised 8 um in the bottom row, so its pins sit 8 um nearer the runs; the folding nodes taken out under it instead of over it | 30.4 fF | 0.4 fF over |
+| VOUT's metal 4 riser narrowed to 0.8 um, 2.95 um from V1; V1's run over the latch lowered 0.5 um, away from the latch's VDD rail | 30.1 fF | 0.1 fF over |
+| VPM's run over the latch moved down to 4.6 um from V1's | 29.8 fF | met |
 
 The run's length is set by the floorplan: the first stage sits in the bottom row and the Miller capacitor's pins are
-110 um above it. A floorplan with the first stage and the latch in the row beside the second stage would cut the run
-to about 100 um, at the cost of a longer FB, which has 6.8 fF of its own budget left.
+about 80 um above its pins. The last layout meets the budget with 0.2 fF to spare, so a floorplan with the first
+stage and the latch in the row beside the second stage is the way to more margin, at the cost of a longer FB.
 
 ## The supply detector's release level in the ramp deck
 
