@@ -8,6 +8,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import spice  # noqa: E402
 from model.spice import SpiceError  # noqa: E402
 
 CORE = "inulo_core"
@@ -335,3 +336,20 @@ def without_parameters(lines, names):
         if left:
             kept.append(".param " + " ".join(left))
     return kept
+
+
+def deck_and_core(deck, cells, progress):
+    """The cells with the core in them and the deck's other lines, for a bench deck under benches/."""
+    body = inlined(spice.deck_body(ROOT / "benches" / deck, ROOT))
+    text, body, source = compose(pathlib.Path(cells).read_text(), body)
+    progress(f"{CORE} from the {source}")
+    return text, body
+
+
+def run_deck(folder, name, lines, figures):
+    """Run the composed deck and print the figures that it echoes."""
+    log = spice.run(folder, name, lines)
+    if "unable to open" in log.lower():
+        raise SpiceError(f"a file of the deck could not be opened, see {name}.log")
+    for figure, value in spice.figures(log, figures).items():
+        print(f"{figure} = {value:.6g}", flush=True)

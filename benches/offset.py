@@ -24,9 +24,7 @@ def main():
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vos {vos * 1e3:+.1f} mV")
 
     # take the core from the netlist, or from the deck's schematic
-    body = corenet.inlined(spice.deck_body(ROOT / "benches" / "offset.sp", ROOT))
-    text, body, source = corenet.compose(pathlib.Path(cells).read_text(), body)
-    progress(f"{corenet.CORE} from the {source}")
+    text, body = corenet.deck_and_core("offset.sp", cells, progress)
 
     # rewrite the flat core
     shifted = folder / "offset_cells.spice"
@@ -36,11 +34,7 @@ def main():
     # search with the source in place
     lines = [f".include {header}", f".param vos={vos:.10g}", f".include {shifted}"]
     lines += corenet.without_parameters(body, {"vos"} | corenet.header_parameters(pathlib.Path(header).read_text()))
-    log = spice.run(folder, "offset", lines)
-    if "unable to open" in log.lower():
-        raise spice.SpiceError("a file of the deck could not be opened, see offset.log")
-    for name, value in spice.figures(log, FIGURES).items():
-        print(f"{name} = {value:.6g}", flush=True)
+    corenet.run_deck(folder, "offset", lines, FIGURES)
 
 
 if __name__ == "__main__":

@@ -24,9 +24,7 @@ def main():
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, iload {os.environ.get('SIGNOFF_ILOAD', 'as in the deck')}")
 
     # take the core from the netlist, or from the deck's schematic
-    body = corenet.inlined(spice.deck_body(ROOT / "benches" / "stab.sp", ROOT))
-    text, body, source = corenet.compose(pathlib.Path(cells).read_text(), body)
-    progress(f"{corenet.CORE} from the {source}")
+    text, body = corenet.deck_and_core("stab.sp", cells, progress)
 
     # open the flat core at both probes
     split = folder / "stab_cells.spice"
@@ -36,11 +34,7 @@ def main():
     # both loops, voltage and current injections
     lines = [f".include {header}", f".include {split}"]
     lines += corenet.without_parameters(body, corenet.header_parameters(pathlib.Path(header).read_text()))
-    log = spice.run(folder, "stab", lines)
-    if "unable to open" in log.lower():
-        raise spice.SpiceError("a file of the deck could not be opened, see stab.log")
-    for name, value in spice.figures(log, FIGURES).items():
-        print(f"{name} = {value:.6g}", flush=True)
+    corenet.run_deck(folder, "stab", lines, FIGURES)
 
     # margins from the sweeps
     loopgain.main(folder)
