@@ -1,5 +1,6 @@
 """Core netlist rewrites"""
 
+import collections
 import dataclasses
 import pathlib
 import re
@@ -13,6 +14,7 @@ from model.spice import SpiceError  # noqa: E402
 
 CORE = "inulo_core"
 FINGER_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+PLATE_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 GATE = "xs1_fbg"
 TAIL = "xs1_tail"
 PLATE = "xcc_ni"
@@ -164,27 +166,72 @@ def is_mos(device):
     return device.model.startswith("sky130_fd_pr__") and "fet" in device.model and len(device.nodes) == 4
 
 
-def input_fingers(core):
+def parameter(device, key):
+    for word in device.rest[1:]:
+        name, _, value = word.partition("=")
+        if name.lower() == key:
+            return float(value)
+    return None
+
+
+def core_nets(core):
+    """The nets that the rewrites work on: FB's gate net, the tail, Cc's plate and V1.
+
+    An extraction that carries the schematic's names has them as xs1_fbg, xs1_tail, xcc_ni and v1. Under a
+    planted layout fault only the top cell's labels are named, so the nets are then found from the devices: the
+    16 input fingers share the tail, the REF side has its gates on the port vref, Cc's units have their top plates
+    on vout, and the lvt series switches join the plate to V1.
+    """
+    nodes = {node for device in core.cards for node in device.nodes}
+    if {GATE, TAIL, PLATE, V1} <= nodes:
+        return {"gate": GATE, "tail": TAIL, "plate": PLATE, "v1": V1}
+
+    # find them by structure: the tail is the channel end that most w=5 l=1 lvt fingers share
+    candidates = [device for device in core.cards if device.model == FINGER_MODEL and len(device.nodes) == 4
+                  and parameter(device, "w") == 5 and parameter(device, "l") == 1]
+    ends = collections.Counter(end for device in candidates for end in {device.nodes[0], device.nodes[2]})
+    if not ends:
+        raise SpiceError(f"{CORE}: no input fingers of w=5 l=1 among its devices")
+    tail = ends.most_common(1)[0][0]
+    pair = [device for device in candidates if tail in (device.nodes[0], device.nodes[2])
+            and device.nodes[1] not in (tail, "vdd")]
+    check_count(pair, 2 * FINGERS, "input fingers on the tail")
+    tails = {tail}
+    gates = {device.nodes[1] for device in pair} - {"vref"}
+    plates = {device.nodes[1] for device in core.cards if device.model == PLATE_MODEL and device.nodes[0] == "vout"}
+    if len(tails) != 1 or len(gates) != 1 or len(plates) != 1:
+        raise SpiceError(f"{CORE}: no single tail, FB gate net and Cc plate among its devices")
+    plate = plates.pop()
+    switches = [device for device in core.cards if is_mos(device) and device.model.endswith("_lvt")
+                and plate in (device.nodes[0], device.nodes[2])]
+    v1s = {end for device in switches for end in (device.nodes[0], device.nodes[2])} - {plate}
+    if len(v1s) != 1:
+        raise SpiceError(f"{CORE}: the lvt switches on Cc's plate do not share one V1")
+    return {"gate": gates.pop(), "tail": tails.pop(), "plate": plate, "v1": v1s.pop()}
+
+
+def input_fingers(core, nets):
     """ea_stage1's FB-side input fingers: gate on its fbg, drain or source on its tail."""
     return [device for device in core.cards
-            if device.model == FINGER_MODEL and len(device.nodes) == 4 and on(device.nodes[1], GATE)
-            and (on(device.nodes[0], TAIL) or on(device.nodes[2], TAIL))]
+            if device.model == FINGER_MODEL and len(device.nodes) == 4 and on(device.nodes[1], nets["gate"])
+            and (on(device.nodes[0], nets["tail"]) or on(device.nodes[2], nets["tail"]))]
 
 
-def series_switches(core):
+def series_switches(core, nets):
     """miller_cap's series gate: one channel end on its plate ni, the other on v1."""
     found = []
     for device in core.cards:
         ends = (device.nodes[0], device.nodes[2]) if is_mos(device) else ()
-        if any(on(end, PLATE) for end in ends) and any(on(end, V1) for end in ends):
+        if any(on(end, nets["plate"]) for end in ends) and any(on(end, nets["v1"]) for end in ends):
             found.append(device)
     return found
 
 
-def plate_couplings(core):
+def plate_couplings(core, nets):
     """Wiring capacitance between Cc's plate ni and v1, which the extraction adds beside the series gate."""
     return [device for device in core.cards if device.name[0].lower() == "c"
-            and any(on(node, PLATE) for node in device.nodes) and any(on(node, V1) for node in device.nodes)]
+            and any(on(node, nets["plate"]) for node in device.nodes)
+            and any(on(node, nets["v1"]) for node in device.nodes)]
 
 
 def check_count(found, wanted, what):
@@ -231,13 +278,14 @@ def with_offset(text, shifted="fbg_offset", source="voffset", value="{vos}"):
     """The netlist with the core flattened and its FB-side input fingers gated from fbg through a source."""
     core = flat_core(text)
     check_free(core, [shifted])
-    fingers = input_fingers(core)
+    nets = core_nets(core)
+    fingers = input_fingers(core, nets)
     check_count(fingers, FINGERS, "FB-side input fingers")
 
     # move the gates
     for device in fingers:
         device.nodes[1] = shifted
-    core.cards.append(Element(source, [shifted, GATE], [value]))
+    core.cards.append(Element(source, [shifted, nets["gate"]], [value]))
 
     # replace the core's definition
     kept, _ = without_subckts(text.splitlines(), {CORE})
@@ -254,10 +302,11 @@ def split_core(text, name=f"{CORE}_split", gates="fb_gates", capacitor="v1_cc"):
         raise SpiceError(f"the netlist already has a .subckt {name}")
     core = flat_core(text)
     check_free(core, [gates, capacitor])
-    if extra := [net for net in (GATE, V1) if net in core.ports]:
+    nets = core_nets(core)
+    if extra := [net for net in (nets["gate"], nets["v1"]) if net in core.ports]:
         raise SpiceError(f"{CORE} has {', '.join(extra)} as a port already")
-    fingers = input_fingers(core)
-    switches = series_switches(core)
+    fingers = input_fingers(core, nets)
+    switches = series_switches(core, nets)
     check_count(fingers, FINGERS, "FB-side input fingers")
     check_count(switches, SWITCHES, "series switches of Cc")
 
@@ -269,14 +318,14 @@ def split_core(text, name=f"{CORE}_split", gates="fb_gates", capacitor="v1_cc"):
     # The plate's coupling to V1 goes with them: left on V1 it would carry the injection past the probe, and the
     # switch resistance would read about 5% high.
     for device in switches:
-        end = 0 if on(device.nodes[0], V1) else 2
+        end = 0 if on(device.nodes[0], nets["v1"]) else 2
         device.nodes[end] = capacitor
-    for device in plate_couplings(core):
-        end = 0 if on(device.nodes[0], V1) else 1
+    for device in plate_couplings(core, nets):
+        end = 0 if on(device.nodes[0], nets["v1"]) else 1
         device.nodes[end] = capacitor
 
     core.name = name
-    core.ports = [*core.ports, GATE, gates, V1, capacitor]
+    core.ports = [*core.ports, nets["gate"], gates, nets["v1"], capacitor]
     return text.rstrip("\n") + "\n" + subckt_text(core, f"{CORE}, flat, opened at FB's input gates and at Cc's series switches")
 
 

@@ -5,16 +5,17 @@ from devices import Drawing
 
 LEAVES = ["ea_stage1", "sa_latch", "trim_dac", "pass_fb", "bias_ref", "ea_stage2", "miller_cap", "supply_ok"]
 
-# lower-left corner of each leaf and its orientation
+# origin of each leaf in the core and its orientation; by origin, not by box, so that a leaf whose outline
+# changes keeps its pins where the wires meet them
 PLACES = {
-    "ea_stage1": (0.0, 14.0, db.DTrans.M90),
-    "sa_latch": (59.0, 6.0, db.DTrans.R180),
-    "trim_dac": (103.0, 6.0, db.DTrans.R0),
-    "pass_fb": (4.5, 48.0, db.DTrans.R0),
-    "bias_ref": (0.0, 115.5, db.DTrans.R0),
-    "ea_stage2": (99.5, 48.0, db.DTrans.M45),
-    "miller_cap": (99.5, 112.5, db.DTrans.R0),
-    "supply_ok": (176.0, 48.0, db.DTrans.R0),
+    "ea_stage1": (27.0, 35.215, db.DTrans.M90),
+    "sa_latch": (75.035, 35.135, db.DTrans.R180),
+    "trim_dac": (104.1, 12.67, db.DTrans.R0),
+    "pass_fb": (22.2, 51.8, db.DTrans.R0),
+    "bias_ref": (0.29, 117.15, db.DTrans.R0),
+    "ea_stage2": (118.2, 48.2, db.DTrans.M45),
+    "miller_cap": (101.5, 121.5, db.DTrans.R0),
+    "supply_ok": (176.46, 68.31, db.DTrans.R0),
 }
 
 # track plan: rows (y) and columns (x) of the top-level wires
@@ -32,7 +33,7 @@ Y_VPM_HIGH, Y_V1_HIGH = 32.2, 36.8
 Y_CMPA, Y_STROBE = 12.1, 16.7
 Y_FOLDA, Y_FOLDB = 10.37, 11.1
 Y_VDD = (73.6, 76.0)
-Y_VG = 95.2
+Y_VG = 88.0
 Y_VOUT = (65.9, 67.3)
 X_FB, X_V1, X_VPM = 47.4, 48.9, 50.3
 X_CLAMP, X_CLAMPB, X_CAL, X_CALB, X_REF = 53.0, 53.7, 55.6, 56.6, 57.6
@@ -53,9 +54,7 @@ def place(d, layout):
     pins = {}
     for name, (x, y, orientation) in PLACES.items():
         cell = layout.cell(name)
-        turn = db.DTrans(orientation)
-        box = cell.dbbox().transformed(turn)
-        trans = db.DTrans(x - box.left, y - box.bottom) * turn
+        trans = db.DTrans(x, y) * db.DTrans(orientation)
         d.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
         for index in layout.layer_indexes():
             if layout.get_info(index).datatype != 5:
@@ -93,7 +92,7 @@ def draw(layout):
     d.box("met5", STRIP[0], Y_VDD[0], 178.6, Y_VDD[1])
 
     # ea_stage1 supplies
-    bottom = PLACES["ea_stage1"][1] + 0.5
+    bottom = 14.5
     d.box("met1", 45.99, B_STACK - 1.3, 46.4, bottom)
     d.via(46.2, B_STACK - 1.0, "met1", "met4")
     d.box("met4", 45.95, B_VSS[1] - 0.1, 46.45, B_STACK - 0.8)
@@ -131,9 +130,8 @@ def draw(layout):
     d.box("met1", X_VSS_UP - 0.3, H_VSS[1] - 0.1, X_VSS_UP + 0.3, 113.2)
     d.box("met1", X_VSS_UP, 54.0, 108.0, 54.6)
     d.box("met1", 107.6, H_VSS[1] - 0.1, 108.0, 49.0)
-    d.box("met4", 107.3, 74.4, 110.5, 75.4)
-    d.box("met4", 108.3, 74.3, 109.5, 75.5)
-    d.via(108.9, 74.9, "met4", "met5")
+    d.via(107.8, 80.0, "met1", "met5")
+    d.box("met5", 107.0, Y_VDD[0], 108.6, 80.8)
     d.box("met1", 111.37, 110.9, 111.63, 113.2)
     d.via(111.5, 110.9, "met1", "met5")
     d.box("met5", 110.7, Y_VDD[0], 112.3, 111.7)
@@ -191,9 +189,8 @@ def signals(d, at):
 
     # VG: second stage to the pass device's gate
     x, y = at("ea_stage2", "vg")
-    gx, gy = 100.9, 94.4
-    d.via(gx, gy, "met2", "met3")
-    path(d, "met3", [(gx, gy), (gx, Y_VG), (16.4, Y_VG), (16.4, 73.57)])
+    d.via(x, Y_VG, "met2", "met3")
+    path(d, "met3", [(x, Y_VG), (16.4, Y_VG), (16.4, 73.57)])
     d.via(16.4, 73.57, "met2", "met3")
 
     # VOUT: capacitor plate of Cff out to the edge, across to the Miller capacitor's top plate

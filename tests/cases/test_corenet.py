@@ -211,3 +211,30 @@ def test_benches_list_the_core_once_a_configuration_does():
                 assert bench["command"] == f"python3 benches/{bench['name']}.py"
                 assert set(LEAVES) <= set(bench["cell"])
                 assert ("inulo_core" in bench["cell"]) == ("inulo_core" in listed)
+
+
+def anonymous(text):
+    """The extraction-like core with every inner net renamed, as an extraction under a planted layout fault is."""
+    subckts, _ = corenet.parse(text)
+    core = corenet.flat_core(text)
+    names = {}
+    for device in core.cards:
+        for index, node in enumerate(device.nodes):
+            if node not in core.ports:
+                device.nodes[index] = names.setdefault(node.split("__")[0], f"net_{len(names)}")
+    kept, _ = corenet.without_subckts(text.splitlines(), {"inulo_core"})
+    return "\n".join(kept) + "\n" + corenet.subckt_text(core, "inulo_core, inner nets unnamed"), names
+
+
+def test_nets_found_by_structure_when_unnamed():
+    named = extraction_like()
+    unnamed, names = anonymous(named)
+    nets = corenet.core_nets(corenet.flat_core(unnamed))
+    print(f"found {nets}")
+    assert nets == {"gate": names["xs1_fbg"], "tail": names["xs1_tail"], "plate": names["xcc_ni"], "v1": names["v1"]}
+    _, by_name = split_subckt(corenet.split_core(named))
+    _, by_structure = split_subckt(corenet.split_core(unnamed))
+    for port in ("fb_gates", "v1_cc"):
+        moved_by_name = sorted(name for name, words in by_name.items() if port in words)
+        moved_by_structure = sorted(name for name, words in by_structure.items() if port in words)
+        assert moved_by_name == moved_by_structure

@@ -36,7 +36,8 @@ Design", section 3.1, with a series RC from the pass gate to VDD that damps the 
 | `pass_fb` | 40/0.5 um pfet_01v8 pass device, 4 x 100 kOhm res_high_po divider with Cff, hold switch | drawn, extracted |
 | `sa_latch` | preamplifier with equal resistive loads and a tail copied from the first stage's mirror (on only during cal), StrongARM latch, SR output stage | drawn, extracted |
 | `io_inv`, `io_buf` | transistor buffers between the controller's bridges and the analog inputs | drawn, extracted |
-| `inulo_core`, `inulo_logic`, `inulo` | parents: the analog core, the logic with the controller, the macro | |
+| `inulo_core` | the eight analog leaves placed and wired as one cell | drawn, extracted flat with its top-level wires |
+| `inulo_logic`, `inulo` | parents: the logic with the controller, the macro | |
 
 VT is the first stage's own mirror line (VPM). Stage 2 copies the mirror's diode side, so it balances with V1 at VPM,
 and the clamp, the latch and the Miller capacitor's inner plate use VPM with no replica branch.
@@ -166,7 +167,7 @@ capacitor on a net, coupling to other nets included:
 | FB, divider side (`fb`) | 12.3 fF | 20 fF |
 | FB, input gates behind the cal switches (`xs1_fbg`) | 11.6 fF | |
 | V1 | 29.8 fF | 30 fF |
-| VG | 28.7 fF | 50 fF |
+| VG | 29.0 fF | 50 fF |
 
 V1 has 0.2 fF of its budget left, so a change to the core's floorplan or to the runs of V1 needs this figure read
 again. `make picture` draws the placed core into `doc/layout.png`.
@@ -279,7 +280,7 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make main` | the whole macro from EN rising through calibration to regulation, at tt, at 1 MHz and at 0.8 MHz (about 1.5 minutes on a fresh clone) |
 | `make bench BENCH=stab CORNER=ss_cold` | one bench at one corner while you design |
-| `make layout` | writes the ten drawn cells to `build/layout/CELL.gds` |
+| `make layout` | writes the ten drawn leaf cells and the placed core to `build/layout/CELL.gds` |
 | `make picture` | draws the placed core into `doc/layout.png` |
 | `make lef` | writes the core's abstract, `build/layout/inulo_core.lef`, with Magic; `LEF_CELL=sa_latch` writes a leaf's |
 | `make logic` | the controller's self-checking testbench in Icarus Verilog |
@@ -301,7 +302,7 @@ On a fresh machine, from the repository root:
 | `rtl/` | the calibration controller, its co-simulation wrapper and its testbench |
 | `model/` | the small-signal model in Python (numpy, scipy, control), and the Verilog-A model (`*.va`) with its fitting bench |
 | `flow/` | the controller's OpenROAD flow script, its constraints and its report reader |
-| `tools/` | the trim DAC's netlist writer, the datasheet's plot script and its table reader |
+| `tools/` | the trim DAC's netlist writer, the datasheet's plot script and its table reader, and `net_caps.py`, which sums the capacitance on nets of an extracted netlist |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/cases/` | pytest cases for the model, the measurement scripts, the core's flattening and the stab and offset benches' rewrites |
 | `tests/faults/` | the planted faults, each a patch that sign-off applies to a copy |

@@ -276,7 +276,7 @@ bottom edge. The pin table is in the README.
 The areas are from `signoff run signoff/core.toml` and the flow's report. Every bench that includes the core
 simulates the flat extraction of `inulo_core`, top-level wires included. In that extraction FB carries 12.3 fF of
 wiring on the divider side and 11.6 fF at the input gates behind the cal switches, V1 carries 29.8 fF and VG
-28.7 fF (`tools/net_caps.py` on the netlist of that run), within budgets of 20, 30 and 50 fF.
+29.0 fF (`tools/net_caps.py` on the netlist of that run), within budgets of 20, 30 and 50 fF.
 
 ## What is not checked
 

@@ -533,3 +533,18 @@ The ramp deck measured the supply detector's inner `good` node through `v(xdut.x
 listed with its layout the benches simulate its flat extraction, where that node is `xsupply_good` and the
 hierarchical name does not exist, so the measure failed. The figure (`supply_ok_release_v`) was printed only, with
 no row on it, so it was dropped; the search's release level (`search_release_v`, read at the core's `ok` pin) stays.
+
+## A planted fault that reshaped a leaf under the placed core
+
+The planted fault that leaves out Rdmp and Cdmp redraws `ea_stage2` without its capacitor, so its outline shrinks.
+The core first placed each leaf by the lower-left corner of its outline, so the faulty `ea_stage2` moved under the
+core's wires: V1 and VPM landed on its VSS rail, and the stability bench found no V1 in the extraction. Its VG and
+VDD wires also landed on the resistor's end and on the capacitor's plate, which the fault removes. The leaves are
+now placed by their origins, VG is taken from the strap beside the device row, and VDD from the device row's own
+rail, so the faulty core is wired as the real one is, less the damping.
+
+Under a layout fault signoff names only the nets labelled in the core's top cell, so `xs1_fbg`, `xs1_tail`,
+`xcc_ni` and `v1` are unnamed there. `benches/corenet.py` then finds them from the devices: the tail shared by the
+sixteen w=5 l=1 input fingers, the fingers whose gates are not on `vref`, the plate that Cc's four units share with
+`vout`, and the lvt switches between that plate and V1. With both changes the fault's phase margin reads -33.2 deg
+at tt, 200 uA, 105 C (`signoff run signoff/inulo.toml --only faults`), where the design reads 68.0 deg or more.
