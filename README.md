@@ -176,15 +176,16 @@ again. `make picture` draws the placed core into `doc/layout.png`.
 
 Every bench runs at tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, high resistors and capacitors) and ff_hot (1.98 V,
 105 C, low ones); rows marked with a temperature run at -20 and 105 C at each corner. The figures are from
-`signoff run signoff/inulo.toml`, which simulates every analog cell from its extracted layout, and the worst value
-over all corners is given. The all-schematic run (`-D layout=`) was not repeated for this design, so this table
+`signoff run signoff/inulo.toml`, which simulates the analog core from the flat extraction of its whole layout,
+top-level wires included, and every bench that uses a leaf alone from that leaf's extraction. The worst value over
+all corners is given. The all-schematic run (`-D layout=`) was not repeated for this design, so this table
 gives no schematic figures.
 
 | Row | Limit | Extracted | Worst at |
 |---|---|---|---|
 | Output error after calibration, tt | +-10 mV | -0.001 mV | tt |
 | Output error after calibration, every corner | +-10 mV | -0.016 to 0.092 mV | ff_hot |
-| Output error after calibration, 20 mismatch samples | +-10 mV | -1.93 to 1.63 mV | tt sample 15 |
+| Output error after calibration, 20 mismatch samples | +-10 mV | -1.33 to 1.23 mV | tt sample 3 |
 | Output error before trim (code 15), 20 mismatch samples | printed | -10.33 to 5.88 mV | |
 | Output error with the clock still running (project row) | +-10 mV | -0.016 to 0.092 mV | ff_hot |
 | Enable to calibrated regulation | 100 us | 56.1 us | ss_cold |
@@ -193,20 +194,20 @@ gives no schematic figures.
 | Output error after calibration at 0.8 MHz (project row) | +-10 mV | -0.016 to 0.092 mV | ff_hot |
 | Quiescent current after calibration, tt | 35 uA | 26.4 uA | tt |
 | Quiescent current after calibration, every corner (project row) | 35 uA | 33.9 uA | ff_hot |
-| Phase margin, 50 to 200 uA | 50 deg | 68.7 deg | ff_hot, 50 uA, 105 C |
-| Phase margin, stretch | 65 deg | 68.7 deg | ff_hot, 50 uA, 105 C |
-| Phase margin on the extracted core (`signoff/core.toml`) | 50 deg | 68.8 deg | ff_hot, 50 uA, 105 C |
+| Phase margin, 50 to 200 uA | 50 deg | 68.0 deg | ff_hot, 50 uA, 105 C |
+| Phase margin, stretch | 65 deg | 68.0 deg | ff_hot, 50 uA, 105 C |
+| Phase margin on the extracted core (`signoff/core.toml`) | 50 deg | 68.0 deg | ff_hot, 50 uA, 105 C |
 | DC PSRR at 200 uA | 50 dB | 71.2 dB | ff_hot, 105 C |
 | PSRR at 100 kHz, stretch | 25 dB | 10.7 dB (missed) | ss_cold, -20 C |
 | Undershoot, 50 to 100 uA in 1 us | 150 mV | 5.4 mV | ss_cold, 105 C |
 | Dropout at 200 uA | 350 mV | 189 mV | ss_cold, -20 C |
 | Bias start-up | 20 us | 3.9 us | ss_cold, -20 C |
 | V-to-I loop phase margin (project row) | 50 deg | 82.4 deg | ff_hot, 105 C |
-| Cc branch resistance at 10 MHz in the loop (project row) | 5 kOhm | 3.82 kOhm | ss_cold, 50 uA, -20 C |
+| Cc branch resistance at 10 MHz in the loop (project row) | 5 kOhm | 3.78 kOhm | ss_cold, 50 uA, -20 C |
 | `rdy` after VOUT settles (project row) | 0 us | 11.4 us | ss_cold |
 | VOUT from EN until cal falls (project row) | 0.1 V | 0.019 mV | ss_cold |
 | Pass device current while EN is low, VOUT at ground (project row) | 1 uA | 0.0048 uA | ss_cold |
-| Pass device current during the search, VOUT at ground (project row) | 1 uA | 0.042 uA | ff_hot |
+| Pass device current during the search, VOUT at ground (project row) | 1 uA | 0.045 uA | ff_hot |
 | VOUT 20 us after a 5 us dip to 1.40 V, clock stopped, 50 and 200 uA (project row) | +-10 mV | 0 mV | every corner |
 | Code, `sat` and `rdy` after that dip against before it (project rows) | same | same | every corner |
 | VOUT 98 us after a 5 us dip to 1.40, 1.0, 0.5 or 0 V, clock running while `rdy` is low (project row) | +-10 mV | 0 mV | every corner |
@@ -287,7 +288,7 @@ On a fresh machine, from the repository root:
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty, with its leakage (about 100 s) |
 | `make model-sweeps` | the Verilog-A model's line and load sweeps over all 32 codes at every corner, and their plots |
 | `make plots` | the datasheet's curves from the run folders of the last `signoff run signoff/inulo.toml` |
-| `make check` | the Python tests, then `signoff run` on both configurations, then the open items (the whole of `bash .ci/run` took 31.7 minutes on 8 cores in a fresh clone with an empty HOME) |
+| `make check` | the Python tests, then `signoff run` on both configurations, then the open items (the whole of `bash .ci/run` took 32.6 minutes on 8 cores in a fresh clone with an empty HOME) |
 
 `bash .ci/run` installs the packages first (`requirements.txt`, Debian's make and patch, and the klayout module when
 `$PYTHON_EXE` has none) and then runs `make check`.

@@ -135,23 +135,23 @@ series with the FB-side input gates of the extracted first stage). With 7 mV the
 VDD, temperature and models as at the corners above, 50 uA load and 300 pF unless stated. Least and Greatest
 are over the three corners and, for benches that sweep it, both temperatures; Typical is the tt corner (two values
 where the bench runs tt at -20 and 105 C). The figures are from `signoff run signoff/inulo.toml`, which simulates
-every analog cell from its extracted layout (view: extracted), with the calibration clock at 1 MHz. The table is
+the analog core from the flat extraction of its whole layout (view: extracted), with the calibration clock at 1 MHz. The table is
 printed by `python3 tools/datasheet_table.py` from that run's folders.
 
 | Parameter | Unit | Least | Typical (tt) | Greatest | Runs |
 |---|---|---|---|---|---|
 | Output error after calibration | mV | -0.016 | -0.001 | 0.092 | main, 3 |
 | Output error before trim (code 15) | mV | -0.016 | -0.001 | 0.092 | main, 3 |
-| Enable to calibrated regulation | us | 53.23 | 54.04 | 56.11 | main, 3 |
+| Enable to calibrated regulation | us | 53.22 | 54.04 | 56.12 | main, 3 |
 | EN to rdy | us | 66.5 | 66.5 | 67.5 | main, 3 |
 | Quiescent current, clock running (50 uA load excluded) | uA | 23.07 | 26.38 | 33.86 | main, 3 |
 | Quiescent current, clock stopped | uA | 23.05 | 26.35 | 33.82 | main, 3 |
-| Phase margin, 50 to 200 uA | deg | 68.73 | 78.55 to 106.7 | 109.8 | stab, 18 |
-| Unity-gain frequency, main loop | kHz | 465.8 | 696.1 to 841 | 1222 | stab, 18 |
+| Phase margin, 50 to 200 uA | deg | 67.97 | 77.89 to 105.5 | 108.7 | stab, 18 |
+| Unity-gain frequency, main loop | kHz | 466.5 | 697.9 to 844 | 1226 | stab, 18 |
 | DC loop gain | dB | 90.24 | 92.68 to 92.74 | 95.47 | stab, 18 |
 | DC PSRR at 200 uA | dB | 71.22 | 75.12 to 85.84 | 86.77 | psrr, 6 |
-| PSRR at 100 kHz, 200 uA | dB | 10.66 | 12.99 to 13.08 | 15.68 | psrr, 6 |
-| Undershoot, 50 to 100 uA in 1 us | mV | 2.88 | 3.328 to 4.811 | 5.363 | step, 6 |
+| PSRR at 100 kHz, 200 uA | dB | 10.65 | 12.98 to 13.07 | 15.66 | psrr, 6 |
+| Undershoot, 50 to 100 uA in 1 us | mV | 2.904 | 3.351 to 4.848 | 5.398 | step, 6 |
 | Dropout at 200 uA | mV | 122.7 | 127.7 to 173.9 | 188.7 | dropout, 6 |
 | Bias start-up | us | 1.76 | 1.782 to 2.998 | 3.937 | startup, 6 |
 | Trim step at the input | mV | 1.056 | 1.095 to 1.158 | 1.191 | dac, 6 |
@@ -159,10 +159,10 @@ printed by `python3 tools/datasheet_table.py` from that run's folders.
 | Supply level that starts the search | V | 1.482 | 1.486 to 1.704 | 1.704 | ramp, 21 |
 | VREF that the supply detector reports present | V | 0.4198 | 0.4638 to 0.468 | 0.5118 | vref_level, 6 |
 | Output error from a stored code | mV | -0.016 | -0.001 | 0.092 | stored, 3 |
-| EN to regulation from a stored code | us | 7.227 | 9.033 | 9.916 | stored, 3 |
+| EN to regulation from a stored code | us | 7.216 | 9.036 | 9.92 | stored, 3 |
 | EN to rdy from a stored code | us | 20.5 | 21.5 | 21.5 | stored, 3 |
 | Trim range at VOUT, codes 0 and 31, each side | mV | 32.72 | 36.05 | 36.9 | stored, 3 |
-| Output noise, 10 Hz to 1 MHz, 200 uA | uVrms | 241 | 251.5 | 253.6 | noise, 3 |
+| Output noise, 10 Hz to 1 MHz, 200 uA | uVrms | 241.1 | 251.7 | 253.8 | noise, 3 |
 | Output noise density at 1 kHz | nV/rtHz | 648 | 710.3 | 751.8 | noise, 3 |
 | Output noise density at 10 kHz | nV/rtHz | 276.1 | 297 | 312.3 | noise, 3 |
 
@@ -186,11 +186,11 @@ at 35 uA at every corner, and it is met, but with the controller's leakage the s
 
 | Parameter | Value | Run and view |
 |---|---|---|
-| Output error after calibration, 20 mismatch samples at tt | -1.93 to +1.63 mV | `signoff run`, main, extracted |
+| Output error after calibration, 20 mismatch samples at tt | -1.33 to +1.23 mV | `signoff run`, main, extracted |
 | Output error before trim (code 15), 20 mismatch samples at tt | -10.33 to +5.88 mV | `signoff run`, main, extracted |
 | EN to `rdy` at 0.8 MHz | 84.4 us at most (ss_cold) | `signoff run`, main at fclk = 0.8 MHz, extracted |
 | Output error after calibration at 0.8 MHz | -0.016 to +0.092 mV | `signoff run`, main at fclk = 0.8 MHz, extracted |
-| Phase margin, worst | 68.7 deg at ff_hot, 50 uA, 105 C | `signoff run`, stab, extracted |
+| Phase margin, worst | 68.0 deg at ff_hot, 50 uA, 105 C | `signoff run`, stab, extracted |
 | Output error after a 10 us, 100 us or 1 ms supply ramp, EN tied to VDD | -0.016 to +0.092 mV | `signoff run`, ramp, extracted |
 | Output error after a search at the release level, then a step to the corner's supply | -0.016 to +0.092 mV | `signoff run`, ramp_hold, extracted |
 | Supply detector current once released | 0.25 to 0.43 uA | `signoff run`, ramp, extracted |
@@ -201,9 +201,9 @@ at 35 uA at every corner, and it is met, but with the controller's leakage the s
 | With 25 mV of either sign at the input | code 31 or 0, `sat` and `rdy` high, +12.0 to +16.3 mV or -14.2 to -18.2 mV at VOUT | `signoff run`, offset, extracted |
 | Output error from a stored code against the search's | 0 mV at every corner | `signoff run`, stored, extracted |
 | VOUT with code 0 / code 31 loaded | 1.2318 to 1.2358 V / 1.1620 to 1.1663 V | `signoff run`, stored, extracted |
-| Pass device current, EN low / during the search, VOUT at ground | 0.0048 uA / 0.042 uA at most | `signoff run`, hold, extracted |
+| Pass device current, EN low / during the search, VOUT at ground | 0.0049 uA / 0.045 uA at most | `signoff run`, hold, extracted |
 | VOUT while disabled, 200 uA load | 27 uV at most | `signoff run`, enable, extracted |
-| Miller switch resistance in the loop at 10 MHz | 3.82 kOhm at most (ss_cold, 50 uA, -20 C) | `signoff run`, stab, extracted |
+| Miller switch resistance in the loop at 10 MHz | 3.78 kOhm at most (ss_cold, 50 uA, -20 C) | `signoff run`, stab, extracted |
 | Line regulation over all 32 codes, 1.62 to 1.98 V | 0.28 mV/V at most (ff_hot) | `signoff run`, model bench, model |
 | Load regulation over all 32 codes, 50 to 200 uA | -0.33 mV/mA at most (ff_hot) | `signoff run`, model bench, model |
 | Model phase margin against the transistors | 1.5 to 2.0 deg lower | `signoff run`, model bench, model and extracted |
@@ -219,7 +219,7 @@ of the temperature range and used at the other carries the drift of the offset a
 | Part | Figure at VOUT | Run and view |
 |---|---|---|
 | Residual of the search, half a step | +-1.2 mV at most (1.06 to 1.19 mV steps at the input) | `signoff run`, dac and trim, extracted |
-| Spread after calibration, 20 mismatch samples at tt | -1.93 to +1.63 mV | `signoff run`, main, extracted |
+| Spread after calibration, 20 mismatch samples at tt | -1.33 to +1.23 mV | `signoff run`, main, extracted |
 | Code found at -20 C, run at 105 C, 20 samples | -2.89 to +1.55 mV | `signoff run`, drift, extracted |
 | Code found at 105 C, run at -20 C, 20 samples | -2.37 to +1.75 mV | `signoff run`, drift, extracted |
 | Line regulation, 1.62 to 1.98 V | 0.1 mV at most | `signoff run`, model bench, model |
