@@ -196,18 +196,17 @@ def core_nets(core):
     pair = [device for device in candidates if tail in (device.nodes[0], device.nodes[2])
             and device.nodes[1] not in (tail, "vdd")]
     check_count(pair, 2 * FINGERS, "input fingers on the tail")
-    tails = {tail}
     gates = {device.nodes[1] for device in pair} - {"vref"}
     plates = {device.nodes[1] for device in core.cards if device.model == PLATE_MODEL and device.nodes[0] == "vout"}
-    if len(tails) != 1 or len(gates) != 1 or len(plates) != 1:
-        raise SpiceError(f"{CORE}: no single tail, FB gate net and Cc plate among its devices")
+    if len(gates) != 1 or len(plates) != 1:
+        raise SpiceError(f"{CORE}: no single FB gate net and Cc plate among its devices")
     plate = plates.pop()
     switches = [device for device in core.cards if is_mos(device) and device.model.endswith("_lvt")
                 and plate in (device.nodes[0], device.nodes[2])]
     v1s = {end for device in switches for end in (device.nodes[0], device.nodes[2])} - {plate}
     if len(v1s) != 1:
         raise SpiceError(f"{CORE}: the lvt switches on Cc's plate do not share one V1")
-    return {"gate": gates.pop(), "tail": tails.pop(), "plate": plate, "v1": v1s.pop()}
+    return {"gate": gates.pop(), "tail": tail, "plate": plate, "v1": v1s.pop()}
 
 
 def input_fingers(core, nets):

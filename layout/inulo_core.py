@@ -26,7 +26,7 @@ B_VDD = (0.5, 5.5)
 B_CAL, B_CALB = 1.1, 2.0
 B_STACK = 4.3
 H_VSS = (39.4, 40.6)
-H_VREF, H_IB1, H_IU, H_BIAS_OK, H_OK, H_EN = 41.6, 42.3, 43.0, 43.7, 44.4, 45.1
+H_VREF, H_IB1, H_IU, H_BIAS_OK, H_EN = 41.6, 42.3, 43.0, 43.7, 45.1
 H_CALB, H_CAL = 45.8, 46.5
 H_FB = 46.6
 Y_VPM_HIGH, Y_V1_HIGH = 32.2, 36.8
@@ -78,7 +78,6 @@ def draw(layout):
         return pins[cell, pin]
 
     top = max(d.cell.dbbox().top, 234.0)
-    right = d.cell.dbbox().right
 
     # supplies: VSS on metal 4, VDD on metal 5, both down the left edge
     d.box("met4", STRIP[0], B_VSS[0], STRIP[1], top - EDGE)
@@ -107,7 +106,6 @@ def draw(layout):
     d.box("met5", 59.7, B_VDD[0], 61.3, 39.5)
 
     # trim_dac supplies
-    x, y = at("trim_dac", "vdd")
     d.box("met1", 101.67, B_STACK, 103.4, 12.3)
     d.via(101.8, B_STACK, "met1", "met5")
     d.box("met1", 165.87, B_STACK - 1.2, 166.13, 7.0)
@@ -146,10 +144,6 @@ def draw(layout):
     return d
 
 
-def stack(d, point, bottom, top):
-    d.via(point[0], point[1], bottom, top)
-
-
 def signals(d, at):
     # FB: first-stage gates to the divider tap
     x, y = at("ea_stage1", "fb")
@@ -162,11 +156,11 @@ def signals(d, at):
     x, y = at("ea_stage1", "v1")
     path(d, "met2", [(x, y), (X_V1, y)], 0.32)
     d.via(X_V1, y, "met2", "met4")
+    path(d, "met4", [(X_V1, y), (X_V1, Y_V1_HIGH), (X_V1_UP, Y_V1_HIGH), (X_V1_UP, 113.3)])
     x, y = at("ea_stage1", "vpm")
     path(d, "met2", [(x, y), (X_VPM, y)], 0.32)
     d.via(X_VPM, y, "met2", "met4")
-    path(d, "met4", [(X_V1, at("ea_stage1", "v1")[1]), (X_V1, Y_V1_HIGH), (X_V1_UP, Y_V1_HIGH), (X_V1_UP, 113.3)])
-    path(d, "met4", [(X_VPM, at("ea_stage1", "vpm")[1]), (X_VPM, Y_VPM_HIGH), (X_VPM_UP, Y_VPM_HIGH), (X_VPM_UP, 114.05)])
+    path(d, "met4", [(X_VPM, y), (X_VPM, Y_VPM_HIGH), (X_VPM_UP, Y_VPM_HIGH), (X_VPM_UP, 114.05)])
 
     # latch inputs, turned to face the pair of runs above it
     x, y = at("sa_latch", "inp")
@@ -181,7 +175,7 @@ def signals(d, at):
         d.via(column, y, "met3", "met4")
         path(d, "met3", [(column, y), (x, y)])
         d.via(x, y, "met1", "met3")
-    x, y = at("miller_cap", "vt")
+    _, y = at("miller_cap", "vt")
     d.via(X_VPM_UP, y, "met2", "met4")
     x, y = at("miller_cap", "v1")
     d.via(X_V1_UP, 113.3, "met2", "met4")
@@ -217,9 +211,7 @@ def signals(d, at):
     x, y = at("bias_ref", "iu")
     path(d, "met2", [(x, y), (X_IU, y)])
     iu_y = y
-    x, y = at("bias_ref", "ok")
     path(d, "met2", [(87.8, 138.0), (X_BIAS_OK, 138.0)])
-    x, y = at("bias_ref", "en")
     path(d, "met2", [(87.0, 155.28), (X_EN, 155.28)])
     x, y = at("bias_ref", "ib1")
     d.via(x, y, "met3", "met4")

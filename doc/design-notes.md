@@ -548,3 +548,12 @@ Under a layout fault signoff names only the nets labelled in the core's top cell
 sixteen w=5 l=1 input fingers, the fingers whose gates are not on `vref`, the plate that Cc's four units share with
 `vout`, and the lvt switches between that plate and V1. With both changes the fault's phase margin reads -33.2 deg
 at tt, 200 uA, 105 C (`signoff run signoff/inulo.toml --only faults`), where the design reads 68.0 deg or more.
+
+## First checks of the placed core
+
+The first drawing of the core failed two of signoff's checks; both were mended before any bench ran on it.
+
+| Check | Cause | Fix |
+|---|---|---|
+| DRC, capm.2b_a and capm.11 | VREF and IB1 rose to the supply detector on metal 3 in the 2.6 um gap beside `ea_stage2`, within 1.2 um of Cdmp's bottom plate | both rise on metal 2 there, and IB1 crosses VREF on metal 1 |
+| LEF, pins | labels on FB, V1, VPM and VG at the top level, meant only to name the nets, became pins that the schematic has no port for | the labels were removed; the extraction takes those names from the schematic |
