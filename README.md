@@ -288,7 +288,7 @@ On a fresh machine, from the repository root:
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty, with its leakage (about 100 s) |
 | `make model-sweeps` | the Verilog-A model's line and load sweeps over all 32 codes at every corner, and their plots |
 | `make plots` | the datasheet's curves from the run folders of the last `signoff run signoff/inulo.toml` |
-| `make check` | the Python tests, then `signoff run` on both configurations, then the open items (the whole of `bash .ci/run` took 32.6 minutes on 8 cores in a fresh clone with an empty HOME) |
+| `make check` | the Python tests, then `signoff run` on both configurations, then the open items (the whole of `bash .ci/run` took 34.2 minutes on 8 cores in a fresh clone with an empty HOME) |
 
 `bash .ci/run` installs the packages first (`requirements.txt`, Debian's make and patch, and the klayout module when
 `$PYTHON_EXE` has none) and then runs `make check`.
